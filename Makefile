@@ -1,0 +1,54 @@
+CORNER ?= tt_1v20_27
+TM ?= 0
+OFFSET ?= 25m
+CONFIG := signoff/keihold.toml
+CORNERS := $(shell sed -n 's/^name = "\([a-z0-9_]*\)"$$/\1/p' signoff/keihold.limits.toml | grep -E '^(tt|ss|ff|sf|fs)_')
+COSIM := build/cosim/keihold_cosim.so
+PYTHON ?= python3
+
+.PHONY: all rtl sim tester test pytest signoff pending lint layout model datasheet clean
+
+all: rtl
+
+# SEQUENCER FOR D_COSIM
+rtl: $(COSIM)
+
+$(COSIM): rtl/keihold_cosim.sv rtl/keihold_seq.sv
+	verilator --lint-only -Wall -sv --top-module keihold_cosim $^
+	rm -rf build/cosim && mkdir -p build/cosim
+	cat $^ > build/cosim/keihold_cosim.v
+	cd build/cosim && ngspice -b vlnggen -- -sv keihold_cosim.v > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
+	test -f $@ || (cat build/cosim/vlnggen.log; echo "vlnggen made no $@"; exit 1)
+
+# SIMULATION
+check-corner:
+	@echo "$(CORNERS)" | tr ' ' '\n' | grep -qx -- '$(CORNER)' || \
+	  { echo "error: unknown corner '$(CORNER)'. Valid corners: $(CORNERS)"; exit 2; }
+
+sim: $(COSIM) check-corner
+	@$(PYTHON) scripts/run_channel.py --corner $(CORNER)
+
+tester: $(COSIM) check-corner
+	@$(PYTHON) scripts/run_tester.py --corner $(CORNER) --tm $(TM) --offset $(OFFSET)
+
+# SIGN-OFF AND TESTS
+test: $(COSIM) pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: $(COSIM)
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "Open items (signoff/pending):"; cat signoff/pending
+
+# PARTS NOT BUILT YET
+layout model datasheet:
+	@echo "make $@: not built yet. The $@ is on the open-items list in signoff/pending."; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,42 @@
+keihold channel: cancellation, hold and a 100 kHz tone
+.include $ROOT/cells/keihold_core.sp
+.include $ROOT/cells/keihold.sp
+
+* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+iref vdd ibias 10u
+
+* SOURCE
+* floating 10 mV offset, then a 1 mV tone from 65.5 us, 500 Ohm and 2 pF per side
+vsrc srcp srcn dc 10m sin(10m 1m 100k 65.5u)
+rsrcp srcp inp 500
+rsrcn srcn inn 500
+cinp inp 0 2p
+cinn inn 0 2p
+
+* LOAD
+coutp outp 0 1p
+coutn outn 0 1p
+rload outp outn 20k
+
+* CONTROL
+vclk clk 0 pulse(0 {vdd} 0 1n 1n 249n 500n)
+vrst rst_n 0 pwl(0 0 1u 0 1.001u {vdd})
+vstart start 0 pwl(0 0 2.2u 0 2.201u {vdd} 3.3u {vdd} 3.301u 0)
+vtm tm 0 0
+
+xdut inp inn outp outn ibias clk rst_n start tm flag busy vdd 0 keihold
+
+.control
+tran 10n 96u 0 20n
+let vd = v(outp) - v(outn)
+let loop = v(xdut.loop)
+let isrc = (v(srcp) - v(inp)) / 500
+let idd = -i(vdd)
+let supply = v(vdd)
+let vhold = v(xdut.hp) - v(xdut.hn)
+set wr_singlescale
+set wr_vecnames
+wrdata channel.dat vd loop isrc idd supply vhold
+.endc
+.end

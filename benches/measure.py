@@ -1,0 +1,235 @@
+#!/usr/bin/env python3
+"""Figures of the keihold testbenches, from the waveforms that each deck writes with wrdata."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+BAND_V = 5e-3            # residual band of the cancellation time
+NOT_CANCELLED_US = 1000.0  # printed when the output never settles inside the band before the switch opens
+
+
+class MeasureError(Exception):
+    pass
+
+
+# WAVEFORM FILES
+def load(path, names):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames; return the named columns."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no waveform file {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise MeasureError(f"{path}: unreadable data ({error})") from None
+    if not header or header[0] != "time":
+        raise MeasureError(f"{path}: the first column is not time")
+    if data.shape[0] < 2 or data.shape[1] != len(header):
+        raise MeasureError(f"{path}: {data.shape[1]} columns for {len(header)} names, {data.shape[0]} rows")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not a number")
+    columns = dict(zip(header, data.T))
+    missing = [name for name in names if name not in columns]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
+    if np.any(np.diff(columns["time"]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return columns
+
+
+# PRIMITIVES
+def crossings(t, x, level):
+    """Times where x crosses level, in either direction, by linear interpolation."""
+    above = x > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    x0, x1 = x[index], x[index + 1]
+    return t[index] + (level - x0) * (t[index + 1] - t[index]) / (x1 - x0)
+
+
+def edge_time(t, x, level, rising=True, after=0.0):
+    """First rising (or falling) crossing of level after a time."""
+    above = x > level
+    step = above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1]
+    for i in np.nonzero(step)[0]:
+        crossing = t[i] + (level - x[i]) * (t[i + 1] - t[i]) / (x[i + 1] - x[i])
+        if crossing >= after:
+            return crossing
+    raise MeasureError(f"no {'rising' if rising else 'falling'} edge through {level:g} after {after:g} s")
+
+
+def value_at(t, x, when):
+    if when < t[0] or when > t[-1]:
+        raise MeasureError(f"time {when:g} s is outside the run ({t[0]:g} to {t[-1]:g} s)")
+    return float(np.interp(when, t, x))
+
+
+def window_mean(t, x, start, stop):
+    """Time-weighted mean over [start, stop]."""
+    if not start < stop or start < t[0] or stop > t[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s is not inside the run")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.interp(times, t, x)
+    return float(np.trapezoid(values, times) / (stop - start))
+
+
+# FIGURES
+def cancel_time(t, v, closing, opening, band=BAND_V):
+    """Last crossing of +-band between the switch closing and opening, counted from the closing.
+
+    Returns None when there is no crossing, or when |v| is still outside the band as the switch opens.
+    """
+    if abs(value_at(t, v, opening)) > band:
+        return None
+    inside = (t >= closing) & (t <= opening)
+    times = t[inside]
+    values = v[inside]
+    last = [c for level in (band, -band) for c in crossings(times, values, level)]
+    if not last:
+        return None
+    return max(last) - closing
+
+
+def phasor(t, x, frequency, start, stop):
+    """Complex amplitude of x at one frequency, by a least-squares fit over whole periods."""
+    periods = math.floor((stop - start) * frequency + 1e-9)
+    if periods < 1:
+        raise MeasureError("the tone window holds less than one period")
+    stop = start + periods / frequency
+    if start < t[0] or stop > t[-1]:
+        raise MeasureError(f"tone window {start:g} to {stop:g} s is not inside the run")
+    grid = np.linspace(start, stop, 64 * periods, endpoint=False)
+    values = np.interp(grid, t, x)
+    phase = 2 * math.pi * frequency * grid
+    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(grid), grid - start])
+    (a, b, _, _), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return complex(a, -b)
+
+
+def gain_db(output, current):
+    if abs(current) == 0:
+        raise MeasureError("no input current at the tone frequency")
+    return 20 * math.log10(abs(output) / abs(current))
+
+
+def largest_change(t, x, start, stop):
+    """Largest magnitude of x(t) - x(start) over [start, stop]."""
+    reference = value_at(t, x, start)
+    value_at(t, x, stop)
+    inside = (t >= start) & (t <= stop)
+    return float(np.max(np.abs(np.concatenate(([reference], x[inside])) - reference)))
+
+
+def settle_time(t, x, start, final, band):
+    """Time from start until x stays within band of final."""
+    inside = t >= start
+    times, values = t[inside], x[inside]
+    if times.size == 0:
+        raise MeasureError(f"nothing after {start:g} s")
+    outside = np.nonzero(np.abs(values - final) > band)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == times.size - 1:
+        raise MeasureError("never settles inside the band")
+    return float(times[last + 1] - start)
+
+
+# TESTBENCHES
+def channel(folder):
+    w = load(os.path.join(folder, "channel.dat"), ["vd", "loop", "isrc", "idd", "supply"])
+    t, vd = w["time"], w["vd"]
+    half = w["supply"][0] / 2
+    closing = edge_time(t, w["loop"], half, rising=True)
+    opening = edge_time(t, w["loop"], half, rising=False, after=closing)
+    settled = cancel_time(t, vd, closing, opening)
+    residual = window_mean(t, vd, opening + 3e-6, opening + 5e-6)
+    current = window_mean(t, w["idd"], opening + 5e-6, opening + 9e-6)
+    tone = opening + 10e-6
+    zt = gain_db(phasor(t, vd, 100e3, tone + 10e-6, tone + 30e-6),
+                 phasor(t, w["isrc"], 100e3, tone + 10e-6, tone + 30e-6))
+    return {
+        "residual_mv": abs(residual) * 1e3,
+        "residual_signed_mv": residual * 1e3,
+        "cancel_us": NOT_CANCELLED_US if settled is None else settled * 1e6,
+        "idd_hold_ma": current * 1e3,
+        "zt_db": zt,
+        "loop_us": (opening - closing) * 1e6,
+    }
+
+
+def drift(folder):
+    w = load(os.path.join(folder, "drift.dat"), ["vd", "loop", "supply"])
+    t, vd = w["time"], w["vd"]
+    half = w["supply"][0] / 2
+    closing = edge_time(t, w["loop"], half, rising=True)
+    opening = edge_time(t, w["loop"], half, rising=False, after=closing)
+    start = opening + 3e-6
+    return {
+        "drift_mv": largest_change(t, vd, start, start + 200e-6) * 1e3,
+        "drift_end_mv": (value_at(t, vd, start + 200e-6) - value_at(t, vd, start)) * 1e3,
+        "held_mv": value_at(t, vd, start) * 1e3,
+    }
+
+
+FLAG_CASES = (("p5mv", 5e-3), ("m5mv", -5e-3), ("p25mv", 25e-3), ("m25mv", -25e-3))
+
+
+def flag(folder):
+    """Four test-mode runs in one transient, in the order of FLAG_CASES."""
+    w = load(os.path.join(folder, "flag.dat"), ["vd", "loop", "strobe", "busy", "flag", "supply"])
+    t, vd = w["time"], w["vd"]
+    half = w["supply"][0] / 2
+    figures = {}
+    after = 0.0
+    for name, _ in FLAG_CASES:
+        closing = edge_time(t, w["loop"], half, rising=True, after=after)
+        opening = edge_time(t, w["loop"], half, rising=False, after=closing)
+        strobe = edge_time(t, w["strobe"], half, rising=True, after=opening)
+        done = edge_time(t, w["busy"], half, rising=False, after=strobe)
+        before = window_mean(t, vd, opening + 0.2e-6, opening + 0.9e-6)
+        at_strobe = window_mean(t, vd, strobe - 0.5e-6, strobe)
+        figures[f"flag_{name}"] = 1 if value_at(t, w["flag"], done - 0.05e-6) > half else 0
+        figures[f"step_{name}"] = (at_strobe - before) * 1e3
+        figures[f"cmp_{name}"] = at_strobe * 1e3
+        after = done
+    return figures
+
+
+def startup(folder):
+    """Supply ramp from 0 at t = 0, then an integrator wake from hold."""
+    w = load(os.path.join(folder, "startup.dat"), ["vcmo", "intp", "intn", "int_en", "supply"])
+    t = w["time"]
+    half = w["supply"][-1] / 2
+    enable = edge_time(t, w["int_en"], half, rising=True)
+    before = t < enable
+    power_final = value_at(t, w["vcmo"], enable - 0.1e-6)
+    power_up = settle_time(t[before], w["vcmo"][before], 0.0, power_final, 5e-3)
+    wake = max(settle_time(t, w[name], enable, value_at(t, w[name], t[-1]), 5e-3) for name in ("intp", "intn"))
+    return {"power_up_us": power_up * 1e6, "int_wake_us": wake * 1e6}
+
+
+BENCHES = {"channel": channel, "drift": drift, "flag": flag, "startup": startup}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: measure.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        print(f"measure {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,81 @@
+.subckt int_opamp inp inn outp outn vcm ib en rst vdd vss
+
+* CONTROL BUFFERS
+xmeb1n enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xmeb1p enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+xmed1n end enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xmed1p end enb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+xmrb1n rstb rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xmrb1p rstb rst vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+xmrd1n rstd rstb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xmrd1p rstd rstb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+
+* BIAS
+* The 10 uA sink passes a switch into the reference diode. Powered down, the switch opens, so the sink draws
+* nothing, and pb is pulled to vdd to turn every PMOS source off.
+xmbsw ib end pb vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xmb pb pb vdd vdd sg13_lv_pmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
+xmbup pb end vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+
+* INPUT STAGE
+* tail 20 uA
+xmt tail pb vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=4.35p ad=4.35p ps=28.7u pd=28.7u
+* Input pair: its offset is the residual offset, so 80 um2 each for sigma(Vos) near 0.5 mV. Weak inversion.
+xm1 x1p inp tail tail sg13_lv_pmos w=40u l=2u ng=4 as=8.7p ad=8.7p ps=61.7u pd=61.7u
+xm2 x1n inn tail tail sg13_lv_pmos w=40u l=2u ng=4 as=8.7p ad=8.7p ps=61.7u pd=61.7u
+* loads, long for low gm and offset, set by the CMFB
+xm3 x1p ncm vss vss sg13_lv_nmos w=6u l=4u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u
+xm4 x1n ncm vss vss sg13_lv_nmos w=6u l=4u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u
+
+* OUTPUT STAGE
+* 40 uA common source, wide so its Vdsat stays near 0.1 V and the outputs swing to 0.15 V at ss
+xm5 outp x1p vss vss sg13_lv_nmos w=24u l=0.5u ng=4 as=4.64p ad=4.64p ps=34.3u pd=34.3u
+xm6 outn x1n vss vss sg13_lv_nmos w=24u l=0.5u ng=4 as=4.64p ad=4.64p ps=34.3u pd=34.3u
+xm7 outp pb vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=8.7p ad=8.7p ps=61.7u pd=61.7u
+xm8 outn pb vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=8.7p ad=8.7p ps=61.7u pd=61.7u
+
+* MILLER COMPENSATION
+* 2 pF with a nulling resistor near 1/gm5
+xrzp x1p zp vss rppd w=1u l=10u b=0
+xrzn x1n zn vss rppd w=1u l=10u b=0
+xccp zp outp cap_cmim w=36.5u l=36.5u
+xccn zn outn cap_cmim w=36.5u l=36.5u
+
+* COMMON-MODE FEEDBACK
+* resistive average of the outputs, 150 kOhm each side, with a capacitive path for speed
+xrsp outp cms vss rppd w=0.5u l=280u b=0
+xrsn outn cms vss rppd w=0.5u l=280u b=0
+xcsp outp cms cap_cmim w=10u l=10u
+xcsn outn cms cap_cmim w=10u l=10u
+* Error pair, 10 uA. The sense side feeds the load diode. A rising output lowers the load current and x1p rises.
+xmtc sc pb vdd vdd sg13_lv_pmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
+xmcs ncm cms sc vdd sg13_lv_pmos w=8u l=1u ng=2 as=1.74p ad=1.74p ps=12.9u pd=12.9u
+xmcr cr vcm sc vdd sg13_lv_pmos w=8u l=1u ng=2 as=1.74p ad=1.74p ps=12.9u pd=12.9u
+* load diode at 5 uA sets 10 uA per load (1:2)
+xmd ncm ncm vss vss sg13_lv_nmos w=3u l=4u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+xmdr cr cr vss vss sg13_lv_nmos w=3u l=4u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+
+* POWER-DOWN CLAMPS
+* Powered down, the first stage is pulled low so the output NMOS is off, and both outputs are tied to vcm. The
+* open sample switches then see only a few tens of mV and gate voltages far beyond threshold.
+xmoffp x1p enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xmoffn x1n enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xmoffc ncm enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xmtiep outp enb vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xmtien outn enb vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+
+* RESET
+* shorts C_int, each output to the opposite input as the feedback capacitors are connected
+xmrstp outp rstd inn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xmrstn outn rstd inp vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+
+* WIRE LOAD
+Cw_x1p x1p vss 10f
+Cw_x1n x1n vss 10f
+Cw_outp outp vss 20f
+Cw_outn outn vss 20f
+Cw_tail tail vss 10f
+Cw_pb pb vss 20f
+Cw_ncm ncm vss 5f
+
+.ends int_opamp

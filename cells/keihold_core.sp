@@ -1,0 +1,67 @@
+.subckt keihold_core inp inn outp outn ibias int_en int_rst loop cmp_en strobe hi lo hp hn vdd vss
+
+* BIAS
+xbias ibias vcm ib_tia ib_int ib_gm ib_cmp vdd vss bias
+
+* TIA
+* inp drives the inverting input, so a current into inp lowers v(outp, outn)
+xtia inn inp outp outn vcm ib_tia vdd vss tia_opamp
+* Rf: four 1.25 kOhm rppd units per side, the unit the comparator ladder copies
+xrfp1 outp rfp1 vss rppd w=2u l=9.4u b=0
+xrfp2 rfp1 rfp2 vss rppd w=2u l=9.4u b=0
+xrfp3 rfp2 rfp3 vss rppd w=2u l=9.4u b=0
+xrfp4 rfp3 inp vss rppd w=2u l=9.4u b=0
+xrfn1 outn rfn1 vss rppd w=2u l=9.4u b=0
+xrfn2 rfn1 rfn2 vss rppd w=2u l=9.4u b=0
+xrfn3 rfn2 rfn3 vss rppd w=2u l=9.4u b=0
+xrfn4 rfn3 inn vss rppd w=2u l=9.4u b=0
+* Cf: 12.5 pF per side for the 2.55 MHz pole, two MIM plates each
+xcfp1 outp inp cap_cmim w=64.5u l=64.5u
+xcfp2 outp inp cap_cmim w=64.5u l=64.5u
+xcfn1 outn inn cap_cmim w=64.5u l=64.5u
+xcfn2 outn inn cap_cmim w=64.5u l=64.5u
+Cw_inp inp vss 60f
+Cw_inn inn vss 60f
+Cw_outp outp vss 80f
+Cw_outn outn vss 80f
+
+* INTEGRATOR
+* R_int 350 kOhm per side (five 70 kOhm units) with C_int 10 pF: tau_int = 3.5 us
+xrip1 outp rip1 vss rppd w=0.5u l=134.6u b=0
+xrip2 rip1 rip2 vss rppd w=0.5u l=134.6u b=0
+xrip3 rip2 rip3 vss rppd w=0.5u l=134.6u b=0
+xrip4 rip3 rip4 vss rppd w=0.5u l=134.6u b=0
+xrip5 rip4 sumn vss rppd w=0.5u l=134.6u b=0
+xrin1 outn rin1 vss rppd w=0.5u l=134.6u b=0
+xrin2 rin1 rin2 vss rppd w=0.5u l=134.6u b=0
+xrin3 rin2 rin3 vss rppd w=0.5u l=134.6u b=0
+xrin4 rin3 rin4 vss rppd w=0.5u l=134.6u b=0
+xrin5 rin4 sump vss rppd w=0.5u l=134.6u b=0
+xint sump sumn intp intn vcm ib_int int_en int_rst vdd vss int_opamp
+xcip1 sumn intp cap_cmim w=57.7u l=57.7u
+xcip2 sumn intp cap_cmim w=57.7u l=57.7u
+xcin1 sump intn cap_cmim w=57.7u l=57.7u
+xcin2 sump intn cap_cmim w=57.7u l=57.7u
+Cw_sump sump vss 30f
+Cw_sumn sumn vss 30f
+Cw_intp intp vss 50f
+Cw_intn intn vss 50f
+
+* SAMPLE AND HOLD
+xsw intp intn hp hn loop vdd vss sample_switch
+* C_H: 10 pF per side at the gm gates
+xchp1 hp vss cap_cmim w=57.7u l=57.7u
+xchp2 hp vss cap_cmim w=57.7u l=57.7u
+xchn1 hn vss cap_cmim w=57.7u l=57.7u
+xchn2 hn vss cap_cmim w=57.7u l=57.7u
+Cw_hp hp vss 30f
+Cw_hn hn vss 30f
+
+* CORRECTION
+* a positive v(hp, hn) drives current into inn and out of inp, against the offset that raised it
+xgm hp hn inn inp vcm ib_gm vdd vss gm
+
+* WINDOW COMPARATOR
+xcmp outp outn cmp_en strobe hi lo ib_cmp vdd vss window_comp
+
+.ends keihold_core

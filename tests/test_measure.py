@@ -1,0 +1,162 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+
+def write(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, data)
+
+
+# DECAY WITH A KNOWN SETTLING TIME
+def decay(tau, start_mv, residual_mv, closing=10e-6, opening=58e-6, points=20000):
+    t = np.linspace(0, 70e-6, points)
+    v = np.full_like(t, start_mv * 1e-3)
+    on = t >= closing
+    v[on] = residual_mv * 1e-3 + (start_mv - residual_mv) * 1e-3 * np.exp(-(t[on] - closing) / tau)
+    off = t >= opening
+    v[off] = v[off][0]
+    return t, v, closing, opening
+
+
+def test_cancel_time_matches_exponential():
+    t, v, closing, opening = decay(3.5e-6, -100, 1.0)
+    expected = 3.5e-6 * math.log(101 / 6)
+    assert measure.cancel_time(t, v, closing, opening) == pytest.approx(expected, rel=2e-3)
+
+
+def test_cancel_time_positive_start_same_answer():
+    t, v, closing, opening = decay(3.5e-6, 100, -1.0)
+    expected = 3.5e-6 * math.log(101 / 6)
+    assert measure.cancel_time(t, v, closing, opening) == pytest.approx(expected, rel=2e-3)
+
+
+def test_cancel_time_takes_last_crossing_of_either_band():
+    t, v, closing, opening = decay(3.5e-6, -100, 0.0)
+    excursion = (t > 40e-6) & (t < 41e-6)
+    v[excursion] = 8e-3
+    result = measure.cancel_time(t, v, closing, opening)
+    assert result == pytest.approx(41e-6 - closing, abs=0.05e-6)
+
+
+def test_cancel_time_none_when_outside_band_at_opening():
+    t, v, closing, opening = decay(30e-6, -100, 0.0)
+    assert measure.cancel_time(t, v, closing, opening) is None
+
+
+def test_cancel_time_none_without_crossing():
+    t = np.linspace(0, 70e-6, 1000)
+    v = np.full_like(t, 1e-3)
+    assert measure.cancel_time(t, v, 10e-6, 58e-6) is None
+
+
+def test_window_mean_of_ramp():
+    t = np.linspace(0, 10, 101)
+    assert measure.window_mean(t, 2 * t, 2.0, 4.0) == pytest.approx(6.0)
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean(t, t, 8.0, 12.0)
+
+
+def test_phasor_amplitude_and_sign():
+    t = np.linspace(0, 40e-6, 8001)
+    v = 10e-3 * np.sin(2 * math.pi * 100e3 * t) + 3e-3
+    i = -1e-6 * np.sin(2 * math.pi * 100e3 * t)
+    pv = measure.phasor(t, v, 100e3, 10e-6, 30e-6)
+    pi = measure.phasor(t, i, 100e3, 10e-6, 30e-6)
+    assert abs(pv) == pytest.approx(10e-3, rel=1e-3)
+    assert abs(pi) == pytest.approx(1e-6, rel=1e-3)
+    assert (pv / pi).real == pytest.approx(-1e4, rel=1e-3)
+    assert measure.gain_db(pv, pi) == pytest.approx(80.0, abs=0.01)
+
+
+def test_largest_change_picks_magnitude_in_both_orders():
+    t = np.linspace(0, 1, 11)
+    down_first = np.array([0, -3, 1, 2, 0, 0, 0, 0, 0, 0, 0], float)
+    up_first = -down_first[::-1]
+    assert measure.largest_change(t, down_first, 0.0, 1.0) == pytest.approx(3.0)
+    assert measure.largest_change(t, up_first, 0.0, 1.0) == pytest.approx(3.0)
+    assert measure.largest_change(t, 5 + np.array([0, 1, 2, 3, 4, 3, 2, 1, 0, 0, 0], float), 0.0, 1.0) == pytest.approx(4.0)
+
+
+def test_settle_time():
+    t = np.linspace(0, 10e-6, 10001)
+    x = 0.5 + 0.1 * np.exp(-t / 1e-6)
+    assert measure.settle_time(t, x, 0.0, 0.5, 5e-3) == pytest.approx(1e-6 * math.log(20), rel=1e-3)
+
+
+def test_channel_figures_from_known_waveform(tmp_path):
+    t, v, closing, opening = decay(3.5e-6, -100, 2.0, closing=7.5e-6, opening=55.5e-6, points=40001)
+    t = np.linspace(0, 100e-6, 40001)
+    _, v, _, _ = decay(3.5e-6, -100, 2.0, closing=7.5e-6, opening=55.5e-6, points=40001)
+    v = np.interp(t, np.linspace(0, 70e-6, 40001), v)
+    tone = t >= 65.5e-6
+    v[tone] += 10e-3 * np.sin(2 * math.pi * 100e3 * (t[tone] - 65.5e-6))
+    isrc = np.where(tone, -1e-6 * np.sin(2 * math.pi * 100e3 * (t - 65.5e-6)), 0.0)
+    loop = np.where((t >= closing) & (t < opening), 1.2, 0.0)
+    idd = np.full_like(t, 0.6e-3)
+    write(tmp_path / "channel.dat", {"time": t, "vd": v, "loop": loop, "isrc": isrc, "idd": idd,
+                                     "supply": np.full_like(t, 1.2)})
+    figures = measure.channel(str(tmp_path))
+    assert figures["residual_mv"] == pytest.approx(2.0, rel=1e-2)
+    assert figures["cancel_us"] == pytest.approx(3.5 * math.log(102 / 7), rel=1e-2)
+    assert figures["idd_hold_ma"] == pytest.approx(0.6, rel=1e-3)
+    assert figures["zt_db"] == pytest.approx(80.0, abs=0.05)
+
+
+def test_negative_residual_is_reported_as_magnitude(tmp_path):
+    t = np.linspace(0, 100e-6, 40001)
+    v = np.where(t < 30e-6, -100e-3 * np.exp(-(t - 7.5e-6).clip(0) / 3.5e-6), -9e-3)
+    v = np.where(t < 7.5e-6, -100e-3, v)
+    loop = np.where((t >= 7.5e-6) & (t < 55.5e-6), 1.2, 0.0)
+    tone = t >= 65.5e-6
+    isrc = np.where(tone, 1e-6 * np.sin(2 * math.pi * 100e3 * t), 0.0)
+    v = v + np.where(tone, -10e-3 * np.sin(2 * math.pi * 100e3 * t), 0.0)
+    write(tmp_path / "channel.dat", {"time": t, "vd": v, "loop": loop, "isrc": isrc,
+                                     "idd": np.full_like(t, 1e-3), "supply": np.full_like(t, 1.2)})
+    figures = measure.channel(str(tmp_path))
+    assert figures["residual_mv"] == pytest.approx(9.0, rel=1e-3)
+    assert figures["residual_signed_mv"] == pytest.approx(-9.0, rel=1e-3)
+    assert figures["cancel_us"] == measure.NOT_CANCELLED_US
+
+
+def test_drift_negative_change_counts(tmp_path):
+    t = np.linspace(0, 300e-6, 3001)
+    loop = np.where((t >= 7.5e-6) & (t < 55.5e-6), 1.2, 0.0)
+    start = 58.5e-6
+    vd = np.where(t > start, 1e-3 - 3e-3 * (t - start) / 200e-6, 1e-3)
+    write(tmp_path / "drift.dat", {"time": t, "vd": vd, "loop": loop, "supply": np.full_like(t, 1.2)})
+    figures = measure.drift(str(tmp_path))
+    assert figures["drift_mv"] == pytest.approx(3.0, rel=1e-3)
+    assert figures["drift_end_mv"] == pytest.approx(-3.0, rel=1e-3)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.channel(str(tmp_path))
+
+
+def test_garbled_file_fails(tmp_path):
+    (tmp_path / "channel.dat").write_text("time vd loop isrc idd vdd\n0 1 2 x 4 5\n1 1 2 3 4 5\n")
+    with pytest.raises(measure.MeasureError):
+        measure.channel(str(tmp_path))
+
+
+def test_missing_column_fails(tmp_path):
+    write(tmp_path / "drift.dat", {"time": np.linspace(0, 1, 5), "vd": np.zeros(5)})
+    with pytest.raises(measure.MeasureError):
+        measure.drift(str(tmp_path))
+
+
+def test_cli_exit_codes(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "channel"]) == 1
+    assert measure.main(["measure.py", "nothing"]) == 2
