@@ -189,8 +189,10 @@ def flag(folder):
     for name, _ in FLAG_CASES:
         closing = edge_time(t, w["loop"], half, rising=True, after=after)
         opening = edge_time(t, w["loop"], half, rising=False, after=closing)
+        done = edge_time(t, w["busy"], half, rising=False, after=opening)
         strobe = edge_time(t, w["strobe"], half, rising=True, after=opening)
-        done = edge_time(t, w["busy"], half, rising=False, after=strobe)
+        if strobe > done:
+            raise MeasureError(f"run {name} ended at {done:g} s without a strobe")
         before = window_mean(t, vd, opening + 0.2e-6, opening + 0.9e-6)
         at_strobe = window_mean(t, vd, strobe - 0.5e-6, strobe)
         figures[f"flag_{name}"] = 1 if value_at(t, w["flag"], done - 0.05e-6) > half else 0

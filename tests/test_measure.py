@@ -160,3 +160,50 @@ def test_cli_exit_codes(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure.py", "channel"]) == 1
     assert measure.main(["measure.py", "nothing"]) == 2
+
+
+# FLAG RUNS
+def flag_waveform(levels, flags, strobes=(True, True, True, True)):
+    """Four runs of 62 us: loop 6..54 us, forced step at 55 us, strobe at 59 us, busy 1..60 us."""
+    t = np.arange(0, 250e-6, 0.05e-6)
+    columns = {name: np.zeros_like(t) for name in ("vd", "loop", "strobe", "busy", "flag")}
+    columns["supply"] = np.full_like(t, 1.2)
+    for run, (level, value, strobed) in enumerate(zip(levels, flags, strobes)):
+        base = run * 62e-6
+        local = t - base
+        columns["busy"][(local > 1e-6) & (local < 60e-6)] = 1.2
+        columns["loop"][(local > 6e-6) & (local < 54e-6)] = 1.2
+        if strobed:
+            columns["strobe"][(local > 59e-6) & (local < 59.5e-6)] = 1.2
+        columns["vd"][(local > 55e-6) & (local < 61e-6)] = level
+        columns["flag"][(local > 59.5e-6) & (local < 64e-6)] = 1.2 * value
+    return {"time": t, **columns}
+
+
+def test_flag_figures_in_run_order(tmp_path):
+    write(tmp_path / "flag.dat", flag_waveform((4e-3, -6e-3, 24e-3, -26e-3), (1, 0, 0, 1)))
+    figures = measure.flag(str(tmp_path))
+    assert [figures[f"flag_{name}"] for name, _ in measure.FLAG_CASES] == [1, 0, 0, 1]
+    assert figures["step_p5mv"] == pytest.approx(4.0, abs=1e-6)
+    assert figures["cmp_m5mv"] == pytest.approx(-6.0, abs=1e-6)
+    assert figures["step_m25mv"] == pytest.approx(-26.0, abs=1e-6)
+
+
+def test_flag_run_without_strobe_fails(tmp_path):
+    write(tmp_path / "flag.dat", flag_waveform((5e-3, -5e-3, 25e-3, -25e-3), (1, 1, 0, 0), (True, True, False, True)))
+    with pytest.raises(measure.MeasureError, match="without a strobe"):
+        measure.flag(str(tmp_path))
+
+
+# START-UP
+def test_startup_times(tmp_path):
+    t = np.arange(0, 40e-6, 0.01e-6)
+    vcmo = 0.5 * (1 - np.exp(-t / 2e-6))
+    enable = np.where(t > 30e-6, 1.2, 0.0)
+    intp = np.where(t > 30e-6, 0.5 + 0.1 * np.exp(-(t - 30e-6) / 0.5e-6), 0.6)
+    intn = np.where(t > 30e-6, 0.5 - 0.1 * np.exp(-(t - 30e-6) / 1e-6), 0.4)
+    write(tmp_path / "startup.dat", {"time": t, "vcmo": vcmo, "intp": intp, "intn": intn, "int_en": enable,
+                                     "supply": np.full_like(t, 1.2)})
+    figures = measure.startup(str(tmp_path))
+    assert figures["power_up_us"] == pytest.approx(2 * math.log(100), rel=0.01)
+    assert figures["int_wake_us"] == pytest.approx(1 * math.log(20), rel=0.01)

@@ -1,0 +1,39 @@
+keihold drift: cancellation, then 200 us of hold
+.include $ROOT/cells/keihold_core.sp
+.include $ROOT/cells/keihold.sp
+
+* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+iref vdd ibias 10u
+
+* SOURCE
+* floating 10 mV offset with no tone, 500 Ohm and 2 pF per side
+vsrc srcp srcn dc 10m
+rsrcp srcp inp 500
+rsrcn srcn inn 500
+cinp inp 0 2p
+cinn inn 0 2p
+
+* LOAD
+coutp outp 0 1p
+coutn outn 0 1p
+rload outp outn 20k
+
+* CONTROL
+vclk clk 0 pulse(0 {vdd} 0 1n 1n 249n 500n)
+vrst rst_n 0 pwl(0 0 1u 0 1.001u {vdd})
+vstart start 0 pwl(0 0 2.2u 0 2.201u {vdd} 3.3u {vdd} 3.301u 0)
+vtm tm 0 0
+
+xdut inp inn outp outn ibias clk rst_n start tm flag busy vdd 0 keihold
+
+.control
+tran 20n 262u 0 100n
+let vd = v(outp) - v(outn)
+let loop = v(xdut.loop)
+let supply = v(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata drift.dat vd loop supply
+.endc
+.end
