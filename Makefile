@@ -2,7 +2,6 @@ CORNER ?= tt_1v20_27
 TM ?= 0
 OFFSET ?= 25m
 CONFIG := signoff/keihold.toml
-CORNERS := $(shell sed -n 's/^name = "\([a-z0-9_]*\)"$$/\1/p' signoff/keihold.limits.toml | grep -E '^(tt|ss|ff|sf|fs)_')
 COSIM := build/cosim/keihold_cosim.so
 PYTHON ?= python3
 
@@ -21,15 +20,11 @@ $(COSIM): rtl/keihold_cosim.sv rtl/keihold_seq.sv
 	test -f $@ || (cat build/cosim/vlnggen.log; echo "vlnggen made no $@"; exit 1)
 
 # SIMULATION
-check-corner:
-	@echo "$(CORNERS)" | tr ' ' '\n' | grep -qx -- '$(CORNER)' || \
-	  { echo "error: unknown corner '$(CORNER)'. Valid corners: $(CORNERS)"; exit 2; }
+sim: $(COSIM)
+	@$(PYTHON) scripts/keihold_sim.py channel --corner '$(CORNER)'
 
-sim: $(COSIM) check-corner
-	@$(PYTHON) scripts/run_channel.py --corner $(CORNER)
-
-tester: $(COSIM) check-corner
-	@$(PYTHON) scripts/run_tester.py --corner $(CORNER) --tm $(TM) --offset $(OFFSET)
+tester: $(COSIM)
+	@$(PYTHON) scripts/keihold_sim.py tester --corner '$(CORNER)' --tm '$(TM)' --offset '$(OFFSET)'
 
 # SIGN-OFF AND TESTS
 test: $(COSIM) pytest signoff pending

@@ -202,6 +202,24 @@ def flag(folder):
     return figures
 
 
+def tester(folder):
+    """One cancellation from the tester deck, with or without the window test."""
+    w = load(os.path.join(folder, "tester.dat"), ["vd", "loop", "strobe", "busy", "flag", "supply"])
+    t, vd = w["time"], w["vd"]
+    half = w["supply"][0] / 2
+    closing = edge_time(t, w["loop"], half, rising=True)
+    opening = edge_time(t, w["loop"], half, rising=False, after=closing)
+    done = edge_time(t, w["busy"], half, rising=False, after=opening)
+    flag_value = 1 if value_at(t, w["flag"], done - 0.05e-6) > half else 0
+    if np.max(w["strobe"][t > opening]) < half:
+        return {"tested": False, "flag": flag_value,
+                "residual_mv": window_mean(t, vd, opening + 0.2e-6, opening + 0.9e-6) * 1e3}
+    strobe = edge_time(t, w["strobe"], half, rising=True, after=opening)
+    before = window_mean(t, vd, opening + 0.2e-6, opening + 0.9e-6)
+    at_strobe = window_mean(t, vd, strobe - 0.5e-6, strobe)
+    return {"tested": True, "flag": flag_value, "step_mv": (at_strobe - before) * 1e3, "cmp_mv": at_strobe * 1e3}
+
+
 def startup(folder):
     """Supply ramp from 0 at t = 0, then an integrator wake from hold."""
     w = load(os.path.join(folder, "startup.dat"), ["vcmo", "intp", "intn", "int_en", "supply"])

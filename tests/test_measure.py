@@ -207,3 +207,30 @@ def test_startup_times(tmp_path):
     figures = measure.startup(str(tmp_path))
     assert figures["power_up_us"] == pytest.approx(2 * math.log(100), rel=0.01)
     assert figures["int_wake_us"] == pytest.approx(1 * math.log(20), rel=0.01)
+
+
+# TESTER CYCLE
+def test_tester_reads_one_tested_run(tmp_path):
+    waveform = flag_waveform((-24e-3, 0, 0, 0), (0, 0, 0, 0))
+    write(tmp_path / "tester.dat", waveform)
+    result = measure.tester(str(tmp_path))
+    assert result["tested"] and result["flag"] == 0
+    assert result["step_mv"] == pytest.approx(-24.0, abs=1e-6)
+
+
+def test_tester_without_strobe_reports_no_test(tmp_path):
+    waveform = flag_waveform((3e-3, 0, 0, 0), (1, 0, 0, 0), (False, False, False, False))
+    write(tmp_path / "tester.dat", waveform)
+    result = measure.tester(str(tmp_path))
+    assert not result["tested"]
+
+
+# OFFSET ARGUMENT
+def test_spice_number_suffixes_and_sign():
+    sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+    import keihold_sim
+    assert keihold_sim.spice_number("25m") == pytest.approx(0.025)
+    assert keihold_sim.spice_number("-5m") == pytest.approx(-0.005)
+    assert keihold_sim.spice_number("2e-3") == pytest.approx(0.002)
+    with pytest.raises(ValueError):
+        keihold_sim.spice_number("25 mm")

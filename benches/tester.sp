@@ -1,0 +1,43 @@
+keihold tester: one cancellation, with the window test when tm is 1
+.include $ROOT/cells/keihold_core.sp
+.include $ROOT/cells/keihold.sp
+
+* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+iref vdd ibias 10u
+
+* SOURCE
+vsrc srcp srcn dc 10m
+rsrcp srcp inp 500
+rsrcn srcn inn 500
+cinp inp 0 2p
+cinn inn 0 2p
+
+* FORCED OFFSET
+* OFFSET/10 kOhm from inp to inn, 1 us after the switch opens
+iforce inp inn pwl(0 0 56.51u 0 56.52u {offset/10k})
+
+* LOAD
+coutp outp 0 1p
+coutn outn 0 1p
+rload outp outn 20k
+
+* CONTROL
+vclk clk 0 pulse(0 {vdd} 0 1n 1n 249n 500n)
+vrst rst_n 0 pwl(0 0 1u 0 1.001u {vdd})
+vstart start 0 pwl(0 0 2.01u 0 2.011u {vdd} 3.01u {vdd} 3.011u 0)
+vtm tm 0 pwl(0 0 2.01u 0 2.011u {tm*vdd} 3.01u {tm*vdd} 3.011u 0)
+
+xdut inp inn outp outn ibias clk rst_n start tm flag busy vdd 0 keihold
+
+.control
+tran 10n 64u 0 50n
+let vd = v(outp) - v(outn)
+let loop = v(xdut.loop)
+let strobe = v(xdut.strobe)
+let supply = v(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata tester.dat vd loop strobe busy flag supply
+.endc
+.end
