@@ -8,7 +8,8 @@ XMdrv2n loopd loopb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p
 XMdrv2p loopd loopb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
 
 * SWITCHES
-* narrow and long for leakage and injection, Ron about 20 kOhm against 3.5 us
+* Minimum size, for the least channel charge and junction area. Held open, both terminals sit near vcm, so the
+* NMOS sees Vgs = -vcm and the PMOS Vsg = vcm - vdd, far below threshold. Ron of a few kOhm is no load on 3.5 us.
 XMswpn inp loopd outp vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMswpp inp loopb outp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMswnn inn loopd outn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u

@@ -1,0 +1,39 @@
+Design notes
+============
+
+Headroom at ss_1v08_m40
+-----------------------
+
+Every common mode of the channel is vcm, which the bias cell makes as vdd minus 10 uA through 18 kOhm of rppd minus
+the |Vgs| of a 10/1 um PMOS diode. It tracks both the supply and the PMOS threshold. The channel run at
+ss_1v08_m40 (``signoff sim signoff/keihold.toml channel --corner ss_1v08_m40``, schematic) gave vcm = 0.302 V at its
+initial operating point.
+
+We chose split gm tails with the degeneration resistor between the sources, and an integrator output stage that
+swings low, with no level shift. The estimate on paper for the full correction range of 15 uA at the lowest Gm
+(about 70 uS) is as follows.
+
+- The held voltages swing by 107 mV per side, so a gm gate reaches 0.41 V. With the input device in its own well,
+  |Vgs| is about 0.46 V at 20 uA, so the source sits near 0.87 V. That leaves about 0.21 V across the 20/1 um tail
+  at 1.08 V, against a saturation voltage near 0.15 V.
+- The integrator's lower output reaches 0.30 - 0.107 = 0.195 V. Its 24/0.5 um NMOS carries 40 uA in moderate
+  inversion, with a saturation voltage near 0.1 V.
+- With the 10 mV source offset of the channel testbench, the same run held v(hp, hn) = 98.8 mV, which is 49 mV per
+  side, and left a residual of 0.14 mV.
+
+The sampled corner runs of the residual at ss_1v08_m40 show the margins with mismatch.
+
+Design failures
+---------------
+
+First gm cut gave half the planned Gm
+   The first gm had 8/1 um input devices with their wells at vdd. The channel at tt_1v20_27 held 199 mV for a
+   10 uA correction, a Gm of 50 uS, which halved the loop gain and doubled the loop time constant. Body effect and
+   strong inversion made 2/gm about 15 kOhm, beside the 4.8 kOhm of degeneration. We put each input device in its
+   own well at its source, widened it to 30/1 um and cut the degeneration to 2.6 kOhm. The same run then held
+   105 mV, a Gm of 95 uS, and the cancellation time fell from 21.8 us to 11.1 us.
+
+Flag measurement could read the next run's strobe
+   The first flag measurement looked for the first strobe after each switch opening. A run that skipped its test
+   would have been judged at the following run's strobe. The measurement now requires the strobe before busy
+   falls, and fails the run otherwise. A test with a missing strobe covers it.

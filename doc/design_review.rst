@@ -1,0 +1,100 @@
+Design review of the keihold plan
+=================================
+
+We keep here the faults that reviews found in the plan before design, and what covers each in this project. D1 to
+D10 come from the first review (the design review of the plan, its table of faults). D11 and D12 come from a second
+reading of the plan and the specification. Severity is the reviewers'. "Pending" means the covering test is listed
+in ``signoff/pending`` and not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - high
+     - The first cancellation time was the last time the output left the 5 mV band, so the tone made it read about
+       100 us, and a decay with no crossing left a stale value.
+     - ``cancel_time`` in ``benches/measure.py`` takes the last crossing of +5 mV or -5 mV between the switch closing
+       and opening, and returns nothing when there is no crossing or the output is outside the band at the opening.
+       The channel figure is then 1000 us. The tone starts 10 us after the opening, after the residual and current
+       windows.
+     - ``cancellation_time`` row. Tests with known decays of both signs, a late excursion and both no-crossing cases
+       in ``tests/test_measure.py``.
+   * - D2
+     - high
+     - An operating point leaves the gm gates floating in the held state, so the ac and noise decks analysed a
+       starved or fully steered gm.
+     - hp and hn are ports of ``keihold_core``. The ac and noise decks solve the loop-closed point, tie hp and hn to
+       it through 10 MOhm, solve again, print V(hp, hn) and the gm tail current, and fail when the two points
+       differ by more than 1 mV.
+     - ``transimpedance`` and ``input_noise`` rows, with the decks' own 1 mV check.
+   * - D3
+     - high
+     - A fixed window threshold let a forced 25 mV pass at the fast corner, where Zt is 9.1 kOhm.
+     - The ladder resistors are the 1.25 kOhm rppd unit of Rf, fed by 12 uA mirrored from the bench current, so the
+       window is 15 mV times Zt/10 kOhm. The forced offset is OFFSET/10 kOhm of differential input current. The
+       flag deck prints the output step and the comparator input at each strobe.
+     - The four ``test_flag`` rows, 8 samples at 3 corners.
+   * - D4
+     - medium
+     - flag and busy changed on the same clock edge, so a tester could read the earlier run's flag.
+     - A DONE cycle follows STROBE in ``rtl/keihold_seq.sv``, so busy falls one cycle after flag settles.
+     - The flag deck reads flag 50 ns before busy falls. The sequencer's self-checking testbench is pending.
+   * - D5
+     - medium
+     - A start shorter than a clock period could be lost, and a start while busy was ignored.
+     - start must be high for two clock periods. A start while busy restarts the run from WAKE.
+     - The flag deck uses the shortest legal start in all four runs. The sequencer testbench (start during LOOP and
+       RELEASE) is pending.
+   * - D6
+     - high
+     - At ss_1v08_m40 a common-tail gm pair and an NMOS integrator output left no common window for the held
+       voltage.
+     - We use split gm tails with the degeneration between the sources and an integrator output stage that swings
+       to about 0.15 V, with no level shift. The reasoning is in the design notes.
+     - ``residual_offset`` at ss_1v08_m40 (8 samples).
+   * - D7
+     - high
+     - The noise budget left out the gm's NMOS output sinks.
+     - The gm sinks carry 20 uA each, the least that keeps the 15 uA range with margin, and are 4/4 um devices.
+     - ``input_noise`` at ff_1v32_85.
+   * - D8
+     - medium
+     - With the first loop time constant, a residual close to 5 mV took 50 us to enter the band.
+     - R_int is 350 kOhm and C_int 10 pF, so tau_int is 3.5 us.
+     - ``cancellation_time`` at ss_1v08_m40.
+   * - D9
+     - medium
+     - Unshared flag runs at 3 corners and 8 samples would take 20 to 40 minutes.
+     - The four flag cases run in one transient, so the four flag rows share 24 runs. Planted faults aim at
+       ``cancellation_time``, which has no samples.
+     - One flag run at ss_1v08_m40 and one whole sign-off run are timed in the README.
+   * - D10
+     - high
+     - Switch leakage of a few nA at ff_1v32_85 moved the held voltage by tens of mV in 200 us.
+     - In hold the powered-down integrator ties its outputs to vcm, so both switch terminals sit near vcm and both
+       devices of each switch are far below threshold. The gm input devices sit in their own wells at a low
+       |Vgs|. C_H is 10 pF per side.
+     - ``hold_drift`` at 85 C at every corner.
+   * - D11
+     - high
+     - The residual was a signed mean against an upper limit, so a sample that ends at -9 mV would pass. The drift
+       figure had the same gap, and the inverting TIA makes leakage move the output negative.
+     - ``residual_mv`` is the magnitude of the mean in each run, and ``drift_mv`` the largest magnitude of change
+       over the 200 us. The signed values are printed beside them as diagnostics. The model's ``zt_error_db`` will
+       be a magnitude too.
+     - Tests of a negative residual and a negative drift in ``tests/test_measure.py``. The model testbench is
+       pending.
+   * - D12
+     - medium
+     - tm was sampled when the synchronised start was acted on, one edge after a shortest legal tm pulse had
+       ended, so the run skipped the test and a tester could read an old flag.
+     - tm passes through the same two flops as start and is read from the same stage. flag is cleared when a run
+       begins. The port table asks for tm to be stable from the rise of start until busy rises.
+     - The flag deck raises and lowers tm with a shortest legal start in each of its four runs, and its
+       measurement fails a run that ends without a strobe.

@@ -1,0 +1,70 @@
+# keihold
+
+keihold is the baseband transimpedance amplifier of a direct-conversion LTE/WCDMA receiver, at transistor level in
+IHP SG13G2. It turns the mixer's differential output current into voltage with a transimpedance of 10 kOhm
+(80 dBOhm), and removes the input DC offset with a sample-and-hold feedback loop. After a local-oscillator change
+the loop is closed for 48 us, the integrator output is sampled onto hold capacitors at the transconductor gates, the
+switches open and the integrator is powered down. The held correction then keeps cancelling the offset with no
+high-pass corner in the signal path. A window comparator can test the residual offset at the end of a run.
+
+```
+                                   Rf 5 kOhm || Cf 12.5 pF, each side
+  inp ──┬──────────────┬────────────/\/\/────────────┬──────────────► outp
+  inn ──┤              └──► tia_opamp (PMOS in, CMFB) ┤──────────────► outn
+        │                                            ├──► R_int ──► int_opamp ──► sample_switch ──► C_H (hp, hn)
+        │                                            │              (C_int)                             │
+        └──◄── correction current ◄──────── gm ◄─────┼─────────────────────────────────────────────────┘
+                                                     └──► window_comp ──► hi, lo
+  clk, rst_n, start, tm ──► sequencer ──► int_en, int_rst, loop, cmp_en, strobe, flag, busy
+```
+
+## Ports
+
+| Port | Direction | Meaning |
+|---|---|---|
+| inp, inn | analog in | mixer current, virtual ground at the common mode vcm |
+| outp, outn | analog out | differential output, common mode vcm |
+| ibias | analog in | 10 uA into the pin |
+| vdd, vss | supply | 1.08 V to 1.32 V |
+| clk | digital in | 2 MHz |
+| rst_n | digital in | asynchronous, low forces the idle hold state |
+| start | digital in | high for at least two clock periods runs one cancellation; a start while busy restarts it |
+| tm | digital in | 1 adds the window test; it is synchronised with start and must be stable from the rise of start until busy rises |
+| flag | digital out | 1 means the output was inside the window; valid when busy falls, cleared when a run begins |
+| busy | digital out | high while a cancellation runs |
+
+A run takes 59.5 us after the synchronised start: 4 us of integrator wake and reset, 48 us with the loop closed,
+1 us while the integrator still drives the open switches, and with tm the 4.5 us window test and one cycle for
+flag to settle before busy falls.
+
+## Results
+
+RESULTS_TABLE
+
+## Files
+
+| Path | Contents |
+|---|---|
+| `cells/` | one SPICE subcircuit per block; `keihold_core.sp` and `keihold.sp` are the parents |
+| `rtl/` | the sequencer in SystemVerilog and its d_cosim wrapper |
+| `benches/` | ngspice testbenches and `measure.py`, the figures taken from their waveforms |
+| `signoff/` | the sign-off configuration, the locked limits and the open items (`signoff/pending`) |
+| `scripts/keihold_sim.py` | designer runs behind `make sim` and `make tester` |
+| `doc/` | the project's design review table and design notes |
+
+## Use
+
+```
+make sim CORNER=tt_1v20_27        # one cancellation at a corner, prints the residual offset
+make tester TM=1 OFFSET=25m       # one test-mode run with a forced offset, prints the flag and the output step
+make test                         # pytest, signoff run on every configuration in signoff/, then the open items
+```
+
+`make sim` and `make tester` take any corner of `signoff/keihold.limits.toml` and list the valid ones when given
+another. `make layout`, `make model` and `make datasheet` say that those parts are not built yet.
+
+The project needs ngspice 45, Verilator (through ngspice's vlnggen, for the sequencer in d_cosim), the IHP SG13G2
+kit under `$PDK_ROOT`, Python 3.11 with NumPy and pytest (`requirements.txt`), and `signoff`, the sign-off command
+of this design environment. `signoff run` is the sign-off. Only a run whose last line is SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed is on the open-items list. `.ci/run` installs the Python
+packages, builds the sequencer and runs `make test`.
