@@ -62,17 +62,22 @@ let itail_ua = 1e6 * (abs(@n.xcore.xgm.xmta.nsg13_lv_pmos[ids]) + abs(@n.xcore.x
 let held_error_mv = 1e3 * max(abs(v(hp) - {$loopplot}.hp_loop), abs(v(hn) - {$loopplot}.hn_loop))
 
 * TRANSIMPEDANCE
+* Output over the current that enters inp through the 500 Ohm, as in the channel testbench. Part of the test
+* current returns through the source resistors, so the output over the test current reads about 0.5 dB lower.
 ac lin 1 100k 100k
 set pointplot = $curplot
-let zt_db = db(v(outp) - v(outn))
+let zt_db = db((v(outp) - v(outn)) / (1 + (v(srcp) - v(inp)) / 500))
+let zn_db = db(v(outp) - v(outn))
 
 * BANDWIDTH
+* Output over the test current, the source's own Norton current, so that the source impedance shapes the edge
+* as it does in the receiver.
 * First fall through 3 dB below the 100 kHz value, interpolated on log frequency. Control-section
 * comparisons use gt and lt, because > and < redirect output in some commands.
 ac dec 100 10k 100meg
 let zt = db(v(outp) - v(outn))
 let freq = real(frequency)
-let edge = {$pointplot}.zt_db - 3
+let edge = {$pointplot}.zn_db - 3
 let bw_mhz = 0
 let k = 1
 while k lt length(zt)

@@ -19,6 +19,9 @@ XMclk2p clkb end vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.5
 * 2u/1u fingers at 2 uA each, every leg has its own enable switch of the same density so the drops cancel
 XMbsw ibs enb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=5 as=2.03p ad=2.03p ps=16.03u pd=16.03u
 XMbias ib ib ibs vdd sg13_lv_pmos w=10u l=1u ng=5 as=2.03p ad=2.03p ps=16.03u pd=16.03u
+* keeper: holds ibs at vdd while the comparator is off. With ibs floating between two off devices, the DC
+* solution failed at ss_1v08_m40. The diode then keeps its 10 uA, so the mirrors need no wake time.
+XMkeep ibs end vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * LADDER
 * 12 uA into one Rf unit shifts each input by 15 mV
