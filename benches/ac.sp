@@ -37,8 +37,8 @@ xcore inp inn outp outn ibias int_en int_rst loop cmp_en strobe hi lo hp hn vdd 
 
 .control
 * LOOP CLOSED
-* At ss_1v08_m40 this point fails to converge and falls back to a transient op. It is given 100 us, many loop
-* time constants, and a loop still moving shows as a differential current in R_int, checked below.
+* Should this point fail to converge, ngspice falls back to a transient op. It is given 100 us, many loop time
+* constants, and a loop still moving shows as a differential current in R_int, checked below.
 optran 1 1 1 100n 100u 0
 op
 set loopplot = $curplot

@@ -37,3 +37,11 @@ Flag measurement could read the next run's strobe
    The first flag measurement looked for the first strobe after each switch opening. A run that skipped its test
    would have been judged at the following run's strobe. The measurement now requires the strobe before busy
    falls, and fails the run otherwise. A test with a missing strobe covers it.
+
+Operating point failed at ss_1v08_m40
+   Every testbench at ss_1v08_m40 needed ngspice's transient fallback for its operating point, and the stability
+   testbench, whose 1 F and 1 GH probes hold nodes still in a transient, read 0 degrees for all loops. Removing
+   one block at a time showed the cause in the window comparator. While it is off, the source of its bias diode
+   floated between the open enable switch and the diode. A keeper PMOS now holds that node at vdd while the
+   comparator is off, so the diode keeps its 10 uA and the mirrors need no wake time. Every operating point of the
+   stability and AC testbenches at ss_1v08_m40 then converged by gmin stepping alone.
