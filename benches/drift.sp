@@ -27,6 +27,11 @@ vtm tm 0 0
 
 xdut inp inn outp outn ibias clk rst_n start tm flag busy vdd 0 keihold
 
+* HOLD START
+* The hold capacitors start at the common mode, as after a hold with no correction. Left floating behind the open
+* switches, they stall the operating point.
+.ic v(xdut.hp)=0.3 v(xdut.hn)=0.3
+
 .control
 tran 20n 262u 0 100n
 let vd = v(outp) - v(outn)

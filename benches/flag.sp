@@ -35,6 +35,11 @@ vtm tm 0 pwl(0 0 2.01u 0 2.011u {vdd} 3.01u {vdd} 3.011u 0 64.01u 0 64.011u {vdd
 
 xdut inp inn outp outn ibias clk rst_n start tm flag busy vdd 0 keihold
 
+* HOLD START
+* The hold capacitors start at the common mode, as after a hold with no correction. Left floating behind the open
+* switches, they stall the operating point.
+.ic v(xdut.hp)=0.3 v(xdut.hn)=0.3
+
 .control
 tran 10n 250u 0 50n
 let vd = v(outp) - v(outn)

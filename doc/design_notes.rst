@@ -44,4 +44,6 @@ Operating point failed at ss_1v08_m40
    one block at a time showed the cause in the window comparator. While it is off, the source of its bias diode
    floated between the open enable switch and the diode. A keeper PMOS now holds that node at vdd while the
    comparator is off, so the diode keeps its 10 uA and the mirrors need no wake time. Every operating point of the
-   stability and AC testbenches at ss_1v08_m40 then converged by gmin stepping alone.
+   stability and AC testbenches at ss_1v08_m40 then converged by gmin stepping alone. The transient
+   testbenches, which start in hold, still needed the fallback, because the hold capacitors float behind the open
+   switches. They now start at 0.3 V by an initial condition, and converged by gmin stepping at tt_1v20_27.
