@@ -10,9 +10,17 @@ XMT tail ib vdd vdd sg13_lv_pmos w=120u l=1u ng=12 as=20.3p ad=20.3p ps=144u pd=
 * input pair: gm/ID about 20 at 60 uA for 5 nV/rtHz, 60 um^2 each for offset; bulk on tail for headroom
 XM1 x1p inp tail tail sg13_lv_pmos w=160u l=0.8u ng=16 as=26.1p ad=26.1p ps=185u pd=185u
 XM2 x1n inn tail tail sg13_lv_pmos w=160u l=0.8u ng=16 as=26.1p ad=26.1p ps=185u pd=185u
-* loads: long and narrow (gm/ID about 8) to keep their noise and offset small, driven by the CMFB
-XM3 x1p ncm vss vss sg13_lv_nmos w=26u l=2u ng=13 as=4.35p ad=4.35p ps=34.4u pd=34.4u
-XM4 x1n ncm vss vss sg13_lv_nmos w=26u l=2u ng=13 as=4.35p ad=4.35p ps=34.4u pd=34.4u
+* loads: long and narrow (gm/ID about 8) to keep their noise and offset small, 26/2 um per side in two parts
+* fast part on ncm itself: 4/26 of the CM loop gain above 650 kHz, and little gate load on ncm
+XM3F x1p ncm vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.16p ad=1.16p ps=9.16u pd=9.16u
+XM4F x1n ncm vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.16p ad=1.16p ps=9.16u pd=9.16u
+* slow part on ncm through a 100 kHz low-pass
+* A part biased from a fixed mirror instead would stay on with the outputs at vdd and latch the amplifier there.
+XM3S x1p ncm_slow vss vss sg13_lv_nmos w=22u l=2u ng=11 as=3.77p ad=3.77p ps=29.8u pd=29.8u
+XM4S x1n ncm_slow vss vss sg13_lv_nmos w=22u l=2u ng=11 as=3.77p ad=3.77p ps=29.8u pd=29.8u
+* 620 kOhm (2340 squares) and 2 pF, no DC current
+XRS ncm ncm_slow vss rppd w=0.5u l=1170u b=0
+XCS ncm_slow vss cap_cmim w=36u l=36u
 
 * OUTPUT STAGE
 * common source, 150 uA, moderate inversion for gm2 against the feedback network load
@@ -55,5 +63,6 @@ Cw_outn outn vss 20f
 Cw_tail tail vss 10f
 Cw_cms cms vss 5f
 Cw_ncm ncm vss 5f
+Cw_ncm_slow ncm_slow vss 10f
 
 .ends
