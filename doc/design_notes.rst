@@ -47,3 +47,28 @@ Operating point failed at ss_1v08_m40
    stability and AC testbenches at ss_1v08_m40 then converged by gmin stepping alone. The transient
    testbenches, which start in hold, still needed the fallback, because the hold capacitors float behind the open
    switches. They now start at 0.3 V by an initial condition, and converged by gmin stepping at tt_1v20_27.
+
+TIA common-mode loop had 24 degrees of margin
+   The stability testbench at tt_1v20_27 gave the TIA common-mode loop 23.9 degrees at 17 MHz. The CMFB mirror
+   node drove the gates of both 26/2 um first-stage loads, about 0.7 pF, and its pole sat below the crossover.
+   Each load is now a 4/2 um part on the mirror node and a 22/2 um part behind a 620 kOhm and 2 pF low-pass, so
+   the loop gain above 650 kHz and the load on the node both fall by the same ratio. At DC the whole load still
+   follows the CMFB. A first try biased the large part from a fixed mirror, and the op-amp then latched with both
+   outputs at vdd, because the anti-latch injection could not pull the first stage up against it. The margin is
+   now 59, 63 and 55 degrees at tt_1v20_27, ss_1v08_m40 and ff_1v32_85 (``signoff sim`` of the stability
+   testbench, schematic). The power-up settling time rose from 2.6 us to 9.0 us at tt_1v20_27, against 20 us.
+
+Transconductor CMFB had less than unity loop gain
+   The gm outputs sit on the TIA inputs, whose common-mode impedance is only Rf to the common-mode-held TIA
+   outputs. A sense pair feeding a diode mirror gave a loop gain of -6 dB at every frequency, so the CMFB held
+   nothing and the stability row read 0 degrees with no crossing. The sense pair now works into a mirror load at
+   the sink gates, with 5 pF there for the dominant pole. The loop crosses near 0.5 MHz with 88, 83 and 92 degrees
+   at tt_1v20_27, ss_1v08_m40 and ff_1v32_85 (``signoff sim`` of the stability testbench, schematic).
+
+Held gm gates moved at ff_1v32_85
+   The AC and noise testbenches at ff_1v32_85 refused their figures, because the held gates moved 1.04 mV from the
+   loop point against their 1 mV check. Gate tunnelling of the 30/1 um input pair at 85 C was the largest leak on
+   C_H. A 24/0.3 um pair has a quarter of the gate area, and the degeneration resistor went from 10 to 18.4 um to
+   keep Gm near 100 uS. The held gates then moved 0.38 mV, and the hold drift at ff_1v32_85 fell from 0.90 mV to
+   0.27 mV. The held pair is unbalanced, so noise common to both tails reaches the output. A 200 kOhm and 10 pF
+   filter on the tail bias brought the input noise at ff_1v32_85 to 2.86 pA/rtHz.
