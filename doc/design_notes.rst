@@ -13,9 +13,11 @@ We chose split gm tails with the degeneration resistor between the sources, and 
 swings low, with no level shift. The estimate on paper for the full correction range of 15 uA at the lowest Gm
 (about 70 uS) is as follows.
 
-- The held voltages swing by 107 mV per side, so a gm gate reaches 0.41 V. With the input device in its own well,
-  |Vgs| is about 0.46 V at 20 uA, so the source sits near 0.87 V. That leaves about 0.21 V across the 20/1 um tail
-  at 1.08 V, against a saturation voltage near 0.15 V.
+- The held voltages swing by 107 mV per side, so a gm gate reaches 0.41 V. The 24/0.3 um input device sits in its
+  own well, and its |Vgs| is about 0.48 V at 20 uA, so the source sits near 0.89 V. That leaves about 0.19 V
+  across the 20/2 um tail at 1.08 V, against a saturation voltage near 0.15 V. The AC testbench of the ``signoff run`` at
+  commit 8665b60, rerun at ss_1v08_m40 with its held node voltages printed (10 uA of correction), had the gates at
+  0.372 and 0.268 V and the sources at 0.846 and 0.795 V, which is 0.23 V across the tighter tail.
 - The integrator's lower output reaches 0.30 - 0.107 = 0.195 V. Its 24/0.5 um NMOS carries 40 uA in moderate
   inversion, with a saturation voltage near 0.1 V.
 - With the 10 mV source offset of the channel testbench, the same run held v(hp, hn) = 98.8 mV, which is 49 mV per
@@ -54,21 +56,22 @@ TIA common-mode loop had 24 degrees of margin
    Each load is now a 4/2 um part on the mirror node and a 22/2 um part behind a 620 kOhm and 2 pF low-pass, so
    the loop gain above 650 kHz and the load on the node both fall by the same ratio. At DC the whole load still
    follows the CMFB. A first try biased the large part from a fixed mirror, and the op-amp then latched with both
-   outputs at vdd, because the anti-latch injection could not pull the first stage up against it. The margin is
-   now 59, 63 and 55 degrees at tt_1v20_27, ss_1v08_m40 and ff_1v32_85 (``signoff sim`` of the stability
-   testbench, schematic). The power-up settling time rose from 2.6 us to 9.0 us at tt_1v20_27, against 20 us.
+   outputs at vdd, because the anti-latch injection could not pull the first stage up against it. With the new
+   transconductor below, the margin is 55, 59 and 50 degrees at tt_1v20_27, ss_1v08_m40 and ff_1v32_85 (the
+   ``signoff run`` at commit 8665b60, schematic). The slow part adds a 1.2 us time constant, so the power-up
+   settling time rose from 2.6 us to 10.1 us at worst (ss_1v08_m40), against 20 us.
 
 Transconductor CMFB had less than unity loop gain
    The gm outputs sit on the TIA inputs, whose common-mode impedance is only Rf to the common-mode-held TIA
    outputs. A sense pair feeding a diode mirror gave a loop gain of -6 dB at every frequency, so the CMFB held
    nothing and the stability row read 0 degrees with no crossing. The sense pair now works into a mirror load at
    the sink gates, with 5 pF there for the dominant pole. The loop crosses near 0.5 MHz with 88, 83 and 92 degrees
-   at tt_1v20_27, ss_1v08_m40 and ff_1v32_85 (``signoff sim`` of the stability testbench, schematic).
+   at tt_1v20_27, ss_1v08_m40 and ff_1v32_85 (the same run).
 
 Held gm gates moved at ff_1v32_85
    The AC and noise testbenches at ff_1v32_85 refused their figures, because the held gates moved 1.04 mV from the
    loop point against their 1 mV check. Gate tunnelling of the 30/1 um input pair at 85 C was the largest leak on
    C_H. A 24/0.3 um pair has a quarter of the gate area, and the degeneration resistor went from 10 to 18.4 um to
    keep Gm near 100 uS. The held gates then moved 0.38 mV, and the hold drift at ff_1v32_85 fell from 0.90 mV to
-   0.27 mV. The held pair is unbalanced, so noise common to both tails reaches the output. A 200 kOhm and 10 pF
-   filter on the tail bias brought the input noise at ff_1v32_85 to 2.86 pA/rtHz.
+   0.27 mV (the same run). The held pair is unbalanced, so noise common to both tails reaches the output. A 200 kOhm and 10 pF
+   filter on the tail bias brought the input noise at ff_1v32_85 to 2.86 pA/rtHz, from 2.95.

@@ -39,7 +39,40 @@ flag to settle before busy falls.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one `signoff run signoff/keihold.toml` of 2026-12-23 at commit 8665b60, on the
+schematic with estimated wire loads (no layout is drawn yet). Worst is the worst value over the corners
+tt_1v20_27, ss_1v08_m40 and ff_1v32_85, and over 8 fixed-seed mismatch samples at each corner where the row has
+samples. That run ended SIGNOFF OPEN. Every row that could be measured was met except the stretch bandwidth at
+ss_1v08_m40, and what is not built yet is listed in `signoff/pending`.
+
+| Row | Limit | Worst | At | Source |
+|---|---|---|---|---|
+| Channel transimpedance, 100 kHz tone after hold, typical | 78 to 82 dBOhm | 79.94 dBOhm | tt_1v20_27 | run 8665b60, schematic |
+| Channel transimpedance, every corner | 78 to 82 dBOhm | 79.13 dBOhm (up to 80.68) | ff_1v32_85 | run 8665b60, schematic |
+| Transimpedance, loop held (AC) | 78 to 82 dBOhm | 79.13 dBOhm (up to 80.68) | ff_1v32_85 | run 8665b60, schematic |
+| Residual output offset | at most 5 mV | 1.75 mV | ss_1v08_m40, sample 4 | run 8665b60, schematic |
+| Cancellation time | at most 50 us | 12.3 us | ss_1v08_m40 | run 8665b60, schematic |
+| Hold drift over 200 us at 85 C | at most 1 mV | 0.27 mV | ff_1v32_85 | run 8665b60, schematic |
+| Input noise at 1 MHz, 2 pF source (.noise estimate) | at most 3.0 pA/rtHz | 2.86 pA/rtHz | ff_1v32_85 | run 8665b60, schematic |
+| Test flag, forced +5 mV and -5 mV | passes | passes in all 24 runs of each | every corner | run 8665b60, schematic |
+| Test flag, forced +25 mV and -25 mV | fails | fails in all 24 runs of each | every corner | run 8665b60, schematic |
+| Supply current in hold | at most 0.9 mA | 0.562 mA | tt_1v20_27 | run 8665b60, schematic |
+| Bandwidth, loop held (stretch) | 2.0 to 3.2 MHz | 1.86 MHz, unmet (up to 2.60) | ss_1v08_m40 | run 8665b60, schematic |
+| Phase margin, TIA differential loop | at least 45 deg | 86.6 deg | ff_1v32_85 | run 8665b60, schematic |
+| Phase margin, TIA common-mode loop | at least 45 deg | 50.2 deg | ff_1v32_85 | run 8665b60, schematic |
+| Phase margin, integrator differential loop | at least 45 deg | 88.3 deg | ff_1v32_85 | run 8665b60, schematic |
+| Phase margin, integrator common-mode loop | at least 45 deg | 63.1 deg | ff_1v32_85 | run 8665b60, schematic |
+| Phase margin, transconductor common-mode loop | at least 45 deg | 82.8 deg | ss_1v08_m40 | run 8665b60, schematic |
+| Phase margin, offset cancellation loop | at least 60 deg | 88.7 deg | ss_1v08_m40 | run 8665b60, schematic |
+| Output common mode settled after the supply ramp | at most 20 us | 10.1 us | ss_1v08_m40 | run 8665b60, schematic |
+| Integrator settled after power-up from hold | at most 4 us | 0.41 us | ss_1v08_m40 | run 8665b60, schematic |
+
+Not measured yet: the out-of-band IIP3 (stretch, on the model), the model's agreement with the transistors, the
+sequencer's self-checking testbench and reset test, and its flow through OpenROAD.
+
+That whole `signoff run` took 282 s of wall time on 8 cores, with one ngspice thread for each run. One flag
+testbench at ss_1v08_m40 with no mismatch (`signoff sim -j 1 signoff/keihold.toml flag --corner ss_1v08_m40
+--samples 0`, four test-mode cancellations in one transient) took 47 s of wall time on one thread.
 
 ## Files
 
