@@ -73,5 +73,8 @@ Held gm gates moved at ff_1v32_85
    loop point against their 1 mV check. Gate tunnelling of the 30/1 um input pair at 85 C was the largest leak on
    C_H. A 24/0.3 um pair has a quarter of the gate area, and the degeneration resistor went from 10 to 18.4 um to
    keep Gm near 100 uS. The held gates then moved 0.38 mV, and the hold drift at ff_1v32_85 fell from 0.90 mV to
-   0.27 mV (the same run). The held pair is unbalanced, so noise common to both tails reaches the output. A 200 kOhm and 10 pF
-   filter on the tail bias brought the input noise at ff_1v32_85 to 2.86 pA/rtHz, from 2.95.
+   0.27 mV (the same run). The smaller pair has more flicker noise. A 12/0.5 um pair, tried first, met the leakage budget
+   but raised the input noise at ff_1v32_85 to 3.2 pA/rtHz. The held pair is unbalanced, so noise common to both
+   tails also reaches the output. With the 24/0.3 um pair, 2 um tail mirrors and a 200 kOhm and 10 pF filter on
+   the tail bias, the input noise at ff_1v32_85 is 2.86 pA/rtHz (the same run), where the first cell gave
+   2.95 pA/rtHz.
