@@ -5,9 +5,9 @@ Headroom at ss_1v08_m40
 -----------------------
 
 Every common mode of the channel is vcm, which the bias cell makes as vdd minus 10 uA through 18 kOhm of rppd minus
-the |Vgs| of a 10/1 um PMOS diode. It tracks both the supply and the PMOS threshold. The channel run at
-ss_1v08_m40 (``signoff sim signoff/keihold.toml channel --corner ss_1v08_m40``, schematic) gave vcm = 0.302 V at its
-initial operating point.
+the |Vgs| of a 10/1 um PMOS diode. It tracks both the supply and the PMOS threshold. In the ``signoff run`` at
+commit 8665b60 (schematic), the AC testbench at ss_1v08_m40, rerun with its node voltages printed, gave vcm =
+0.302 V.
 
 We chose split gm tails with the degeneration resistor between the sources, and an integrator output stage that
 swings low, with no level shift. The estimate on paper for the full correction range of 15 uA at the lowest Gm
@@ -20,8 +20,8 @@ swings low, with no level shift. The estimate on paper for the full correction r
   0.372 and 0.268 V and the sources at 0.846 and 0.795 V, which is 0.23 V across the tighter tail.
 - The integrator's lower output reaches 0.30 - 0.107 = 0.195 V. Its 24/0.5 um NMOS carries 40 uA in moderate
   inversion, with a saturation voltage near 0.1 V.
-- With the 10 mV source offset of the channel testbench, the same run held v(hp, hn) = 98.8 mV, which is 49 mV per
-  side, and left a residual of 0.14 mV.
+- With the 10 mV source offset of the channel testbench, its ss_1v08_m40 run in the same ``signoff run`` held
+  v(hp, hn) = 104 mV, which is 52 mV per side, and left a residual of 0.16 mV.
 
 The sampled corner runs of the residual at ss_1v08_m40 show the margins with mismatch.
 
@@ -29,7 +29,8 @@ Design failures
 ---------------
 
 First gm cut gave half the planned Gm
-   The first gm had 8/1 um input devices with their wells at vdd. The channel at tt_1v20_27 held 199 mV for a
+   The first gm had 8/1 um input devices with their wells at vdd. The channel testbench at tt_1v20_27
+   (``signoff sim``, schematic, before the first commit of the channel) held 199 mV for a
    10 uA correction, a Gm of 50 uS, which halved the loop gain and doubled the loop time constant. Body effect and
    strong inversion made 2/gm about 15 kOhm, beside the 4.8 kOhm of degeneration. We put each input device in its
    own well at its source, widened it to 30/1 um and cut the degeneration to 2.6 kOhm. The same run then held
