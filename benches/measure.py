@@ -9,6 +9,9 @@ import numpy as np
 
 BAND_V = 5e-3            # residual band of the cancellation time
 NOT_CANCELLED_US = 1000.0  # printed when the output never settles inside the band before the switch opens
+NOT_SETTLED_US = 1000.0    # printed when a start-up settles away from the common-mode reference, or never
+START_BAND_V = 5e-3        # settling band of the start-up figures
+START_CM_ERROR_V = 10e-3   # largest distance of the settled output common mode from v(vcm)
 
 
 class MeasureError(Exception):
@@ -221,16 +224,42 @@ def tester(folder):
 
 
 def startup(folder):
-    """Supply ramp from 0 at t = 0, then an integrator wake from hold."""
-    w = load(os.path.join(folder, "startup.dat"), ["vcmo", "intp", "intn", "int_en", "supply"])
+    """Supply ramp from 0 at t = 0, then an integrator wake from hold.
+
+    A settled level that is not the common-mode reference (a latched or starved circuit) reads NOT_SETTLED_US.
+    """
+    w = load(os.path.join(folder, "startup.dat"), ["vcmo", "vcm", "intp", "intn", "int_en", "int_rst", "supply"])
     t = w["time"]
     half = w["supply"][-1] / 2
     enable = edge_time(t, w["int_en"], half, rising=True)
+    release = edge_time(t, w["int_rst"], half, rising=False, after=enable)
     before = t < enable
-    power_final = value_at(t, w["vcmo"], enable - 0.1e-6)
-    power_up = settle_time(t[before], w["vcmo"][before], 0.0, power_final, 5e-3)
-    wake = max(settle_time(t, w[name], enable, value_at(t, w[name], t[-1]), 5e-3) for name in ("intp", "intn"))
-    return {"power_up_us": power_up * 1e6, "int_wake_us": wake * 1e6}
+
+    final = value_at(t, w["vcmo"], enable - 0.1e-6)
+    power_error = final - value_at(t, w["vcm"], enable - 0.1e-6)
+    try:
+        power_up = settle_time(t[before], w["vcmo"][before], 0.0, final, START_BAND_V)
+    except MeasureError:
+        power_up = None
+    if power_up is None or abs(power_error) > START_CM_ERROR_V:
+        power_up = NOT_SETTLED_US * 1e-6
+
+    # Settled to the end of the run, with the common mode at vcm and no difference left.
+    after = t >= release
+    intp, intn = w["intp"][after], w["intn"][after]
+    wake_error = max(abs((intp[-1] + intn[-1]) / 2 - w["vcm"][after][-1]) / START_CM_ERROR_V,
+                     abs(intp[-1] - intn[-1]) / START_BAND_V)
+    outside = np.nonzero((np.abs(intp - intp[-1]) > START_BAND_V) | (np.abs(intn - intn[-1]) > START_BAND_V))[0]
+    wake = float(t[after][outside[-1] + 1] - release) if outside.size else 0.0
+    if wake_error > 1 or (outside.size and outside[-1] == intp.size - 1):
+        wake = NOT_SETTLED_US * 1e-6
+    return {
+        "power_up_us": power_up * 1e6,
+        "int_wake_us": wake * 1e6,
+        "vcmo_error_mv": power_error * 1e3,
+        "int_cm_error_mv": float((intp[-1] + intn[-1]) / 2 - w["vcm"][-1]) * 1e3,
+        "int_difference_mv": float(intp[-1] - intn[-1]) * 1e3,
+    }
 
 
 BENCHES = {"channel": channel, "drift": drift, "flag": flag, "startup": startup}

@@ -33,7 +33,8 @@ rtien hn tien 1e12
 vtiep tiep 0 0
 vtien tien 0 0
 
-xcore inp inn outp outn ibias int_en int_rst loop cmp_en strobe hi lo hp hn vdd 0 keihold_core
+xcore inp inn outp outn outp outn intp intn intp intn ibias int_en int_rst loop cmp_en strobe hi lo hp hn vdd 0
++ keihold_core
 
 .control
 * LOOP CLOSED

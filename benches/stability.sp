@@ -19,76 +19,17 @@ coutn outn 0 1p
 rload outp outn 20k
 .ends source_load
 
-* OPEN CORE
-* keihold_core written out with the same parts and values, except that the TIA op-amp outputs (tiap, tian) and the
-* integrator op-amp outputs (iop, ion) come out on pins of their own, so the bench can break both differential
-* loops between each op-amp and its network. It must follow keihold_core whenever that changes.
-.subckt core_open inp inn outp outn tiap tian intp intn iop ion ibias int_en int_rst loop cmp_en strobe hi lo hp hn
-+ vdd vss
-xbias ibias vcm ib_tia ib_int ib_gm ib_cmp vdd vss bias
-
-xtia inn inp tiap tian vcm ib_tia vdd vss tia_opamp
-xrfp1 outp rfp1 vss rppd w=2u l=9.4u b=0
-xrfp2 rfp1 rfp2 vss rppd w=2u l=9.4u b=0
-xrfp3 rfp2 rfp3 vss rppd w=2u l=9.4u b=0
-xrfp4 rfp3 inp vss rppd w=2u l=9.4u b=0
-xrfn1 outn rfn1 vss rppd w=2u l=9.4u b=0
-xrfn2 rfn1 rfn2 vss rppd w=2u l=9.4u b=0
-xrfn3 rfn2 rfn3 vss rppd w=2u l=9.4u b=0
-xrfn4 rfn3 inn vss rppd w=2u l=9.4u b=0
-xcfp1 outp inp cap_cmim w=64.5u l=64.5u
-xcfp2 outp inp cap_cmim w=64.5u l=64.5u
-xcfn1 outn inn cap_cmim w=64.5u l=64.5u
-xcfn2 outn inn cap_cmim w=64.5u l=64.5u
-Cw_inp inp vss 60f
-Cw_inn inn vss 60f
-Cw_outp outp vss 80f
-Cw_outn outn vss 80f
-
-xrip1 outp rip1 vss rppd w=0.5u l=134.6u b=0
-xrip2 rip1 rip2 vss rppd w=0.5u l=134.6u b=0
-xrip3 rip2 rip3 vss rppd w=0.5u l=134.6u b=0
-xrip4 rip3 rip4 vss rppd w=0.5u l=134.6u b=0
-xrip5 rip4 sumn vss rppd w=0.5u l=134.6u b=0
-xrin1 outn rin1 vss rppd w=0.5u l=134.6u b=0
-xrin2 rin1 rin2 vss rppd w=0.5u l=134.6u b=0
-xrin3 rin2 rin3 vss rppd w=0.5u l=134.6u b=0
-xrin4 rin3 rin4 vss rppd w=0.5u l=134.6u b=0
-xrin5 rin4 sump vss rppd w=0.5u l=134.6u b=0
-xint sump sumn iop ion vcm ib_int int_en int_rst vdd vss int_opamp
-xcip1 sumn intp cap_cmim w=57.7u l=57.7u
-xcip2 sumn intp cap_cmim w=57.7u l=57.7u
-xcin1 sump intn cap_cmim w=57.7u l=57.7u
-xcin2 sump intn cap_cmim w=57.7u l=57.7u
-Cw_sump sump vss 30f
-Cw_sumn sumn vss 30f
-Cw_intp intp vss 50f
-Cw_intn intn vss 50f
-
-xsw intp intn hp hn loop vdd vss sample_switch
-xchp1 hp vss cap_cmim w=57.7u l=57.7u
-xchp2 hp vss cap_cmim w=57.7u l=57.7u
-xchn1 hn vss cap_cmim w=57.7u l=57.7u
-xchn2 hn vss cap_cmim w=57.7u l=57.7u
-Cw_hp hp vss 30f
-Cw_hn hn vss 30f
-
-xgm hp hn inn inp vcm ib_gm vdd vss gm
-
-xcmp outp outn cmp_en strobe hi lo ib_cmp vdd vss window_comp
-.ends core_open
-
 * DIFFERENTIAL LOOPS
-* TIA and integrator loops, by Tian's double injection in differential form, on the open core, a copy with the leaf
-* cells' surroundings written out. Each break sits between an op-amp's output pins and its network, so the op-amp
-* sees its true load. Seen from the TIA break, the offset-cancellation path closes a positive loop back through Rf,
-* so 1 F on hp and hn kills it in AC. It is measured on its own below.
+* TIA and integrator loops, by Tian's double injection in differential form. Each break sits between an op-amp's
+* output pins (tiap, tian, iop, ion of keihold_core) and its network, so the op-amp sees its true load. Seen from
+* the TIA break, the offset-cancellation path closes a positive loop back through Rf, so 1 F on hp and hn kills it in
+* AC. It is measured on its own below.
 * Every loop but the offset cancellation runs with the integrator on and the switch closed, the state that one
 * operating point defines. In hold, R_int ends on a floating node instead of a virtual ground, a change of 350 kOhm
 * against Rf's 5 kOhm.
 xsl_dm dm_inp dm_inn dm_outp dm_outn dm_ibias vdd source_load
 xdm dm_inp dm_inn dm_outp dm_outn dm_tiap dm_tian dm_intp dm_intn dm_iop dm_ion dm_ibias vdd 0 vdd 0 0 dm_hi dm_lo
-+ dm_hp dm_hn vdd 0 core_open
++ dm_hp dm_hn vdd 0 keihold_core
 ckhp dm_hp 0 1
 ckhn dm_hn 0 1
 vbtp dm_outp dm_tiap dc 0 ac 0
@@ -103,18 +44,20 @@ ibin 0 dm_intn dc 0 ac 0 180
 * COMMON-MODE LOOPS
 * The three CMFB loops close inside their cells, so they are measured on the real core by Blackman's formula,
 * T = Z_dead / Z - 1. Z is the common-mode impedance at the loop's output pins, and Z_dead the same with 1 F on the
-* cell's CMFB mirror node (reached by its flattened name), which kills the loop in AC and leaves the operating point
-* alone. Shorting the port opens the loop, so the formula needs no second return ratio. A Tian break at the same
-* mirror node, in copies of the cells, agreed within 0.5 dB and 2 degrees at tt_1v20_27.
+* nodes through which the cell's CMFB acts (reached by their flattened names), which kills the loop in AC and leaves
+* the operating point alone. Shorting the port opens the loop, so the formula needs no second return ratio. The TIA's
+* CMFB acts through its load mirror (ncm) and through the injection pair's tail (sb), so both are held at once.
 xsl_cm cm_inp cm_inn cm_outp cm_outn cm_ibias vdd source_load
-xcm cm_inp cm_inn cm_outp cm_outn cm_ibias vdd 0 vdd 0 0 cm_hi cm_lo cm_hp cm_hn vdd 0 keihold_core
+xcm cm_inp cm_inn cm_outp cm_outn cm_outp cm_outn cm_intp cm_intn cm_intp cm_intn cm_ibias vdd 0 vdd 0 0 cm_hi cm_lo
++ cm_hp cm_hn vdd 0 keihold_core
 itcp 0 cm_outp dc 0 ac 0
 itcn 0 cm_outn dc 0 ac 0
-iicp 0 xcm.intp dc 0 ac 0
-iicn 0 xcm.intn dc 0 ac 0
+iicp 0 cm_intp dc 0 ac 0
+iicn 0 cm_intn dc 0 ac 0
 igcp 0 cm_inn dc 0 ac 0
 igcn 0 cm_inp dc 0 ac 0
 cktia xcm.xtia.ncm 0 1e-18
+cktib xcm.xtia.sb 0 1e-18
 ckint xcm.xint.ncm 0 1e-18
 ckgm xcm.xgm.ncm 0 1e-18
 
@@ -125,9 +68,10 @@ ckgm xcm.xgm.ncm 0 1e-18
 * the solver's tolerance by its full gain. The open switch drops the switch and C_H load from the integrator output,
 * about 20 kOhm into 10 pF per side, a pole far above the 45 kHz crossover.
 xsl_dc dc_inp dc_inn dc_outp dc_outn dc_ibias vdd source_load
-xdc dc_inp dc_inn dc_outp dc_outn dc_ibias vdd 0 0 0 0 dc_hi dc_lo dc_hp dc_hn vdd 0 keihold_core
-ldcp xdc.intp dc_hp 1g
-ldcn xdc.intn dc_hn 1g
+xdc dc_inp dc_inn dc_outp dc_outn dc_outp dc_outn dc_intp dc_intn dc_intp dc_intn dc_ibias vdd 0 0 0 0 dc_hi dc_lo
++ dc_hp dc_hn vdd 0 keihold_core
+ldcp dc_intp dc_hp 1g
+ldcn dc_intn dc_hn 1g
 cdcp dc_injp dc_hp 1
 cdcn dc_injn dc_hn 1
 vdcp dc_injp 0 dc 0 ac 0
@@ -137,8 +81,8 @@ vdcn dc_injn 0 dc 0 ac 0 180
 * OPERATING POINT
 * The open core and the inductor-closed core must sit where the real loop-closed core sits, within 1 mV.
 op
-let dcoc_int_cm_v = (v(xdc.intp) + v(xdc.intn)) / 2
-let dcoc_int_dm_mv = 1000 * (v(xdc.intp) - v(xdc.intn))
+let dcoc_int_cm_v = (v(dc_intp) + v(dc_intn)) / 2
+let dcoc_int_dm_mv = 1000 * (v(dc_intp) - v(dc_intn))
 print dcoc_int_cm_v dcoc_int_dm_mv
 let hold = v(cm_hp) - v(cm_hn)
 let open_error = max(abs(v(dm_hp) - v(dm_hn) - hold), abs(v(dm_outp) + v(dm_outn) - v(cm_outp) - v(cm_outn)))
@@ -173,8 +117,10 @@ alter @itcp[acmag] = 1
 alter @itcn[acmag] = 1
 ac dec 40 10 1g
 alter cktia = 1
+alter cktib = 1
 ac dec 40 10 1g
 alter cktia = 1e-18
+alter cktib = 1e-18
 alter @itcp[acmag] = 0
 alter @itcn[acmag] = 0
 
@@ -218,9 +164,30 @@ let tv = (1 - vnet) / vnet
 let ti = -ipin / (1 + ipin)
 let t_int = (tv * ti - 1) / (tv + ti + 2)
 let t_tia_cm = (ac6.v(cm_outp) + ac6.v(cm_outn)) / (ac5.v(cm_outp) + ac5.v(cm_outn)) - 1
-let t_int_cm = (ac8.v(xcm.intp) + ac8.v(xcm.intn)) / (ac7.v(xcm.intp) + ac7.v(xcm.intn)) - 1
+let t_int_cm = (ac8.v(cm_intp) + ac8.v(cm_intn)) / (ac7.v(cm_intp) + ac7.v(cm_intn)) - 1
 let t_gm_cm = (ac10.v(cm_inp) + ac10.v(cm_inn)) / (ac9.v(cm_inp) + ac9.v(cm_inn)) - 1
-let t_dcoc = -(ac11.v(xdc.intp) - ac11.v(xdc.intn)) / (ac11.v(dc_hp) - ac11.v(dc_hn))
+let t_dcoc = -(ac11.v(dc_intp) - ac11.v(dc_intn)) / (ac11.v(dc_hp) - ac11.v(dc_hn))
+
+* OP-AMP GAINS IN THE CIRCUIT
+* The gain that each op-amp has with its real load is its return ratio over the network's transfer from the
+* op-amp output to its inputs, A = T * v(net) / v(in). The voltage at the op-amp's own pins under injection would
+* read about 10 dB high, because the injection also drives the op-amp's output resistance. The TIA op-amp's
+* non-inverting input is the core's inn. 10 Hz stands for DC.
+let a_tia = t_tia * (ac1.v(dm_outp) - ac1.v(dm_outn)) / (ac1.v(dm_inn) - ac1.v(dm_inp))
+let a_int = t_int * (ac3.v(dm_intp) - ac3.v(dm_intn)) / (ac3.v(xdm.sump) - ac3.v(xdm.sumn))
+let k100 = 0
+let k = 0
+dowhile k < length(f)
+  if f[k] < 100.1k
+    let k100 = k
+  end
+  let k = k + 1
+end
+let a_tia_dc_db = db(a_tia[0])
+let a_tia_100k_db = db(a_tia[k100])
+let t_tia_100k_db = db(t_tia[k100])
+let a_int_dc_db = db(a_int[0])
+let f100 = f[k100]
 
 * PHASE MARGINS
 * Every fall of |T| through 1 is checked and the smallest margin printed, with its frequency. A loop that never
@@ -260,7 +227,7 @@ end
 let open_error = op1.open_error
 let dcoc_error = op1.dcoc_error
 if open_error > 1e-3
-  echo "open core differs from keihold_core by $&open_error V: core_open must follow keihold_core"
+  echo "broken core differs from the joined core by $&open_error V"
   let pm_tia_deg = 0
   let pm_int_deg = 0
 end
@@ -270,5 +237,6 @@ if dcoc_error > 1e-3
 end
 print pm_tia_deg ugf_tia_mhz pm_tia_cm_deg ugf_tia_cm_mhz pm_int_deg ugf_int_mhz
 print pm_int_cm_deg ugf_int_cm_mhz pm_gm_cm_deg ugf_gm_cm_mhz pm_dcoc_deg ugf_dcoc_mhz
+print a_tia_dc_db a_tia_100k_db t_tia_100k_db a_int_dc_db
 .endc
 .end

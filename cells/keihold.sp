@@ -1,7 +1,8 @@
 .subckt keihold inp inn outp outn ibias clk rst_n start tm flag busy vdd vss
 
 * ANALOG CORE
-xcore inp inn outp outn ibias int_en int_rst loop cmp_en strobe hi lo hp hn vdd vss keihold_core
+xcore inp inn outp outn outp outn intp intn intp intn ibias int_en int_rst loop cmp_en strobe hi lo hp hn vdd vss
++ keihold_core
 
 * SEQUENCER
 * Verilator model of rtl/keihold_seq.sv, built by make. d_cosim takes the vectors' bits MSB first.

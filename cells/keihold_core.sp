@@ -1,11 +1,16 @@
-.subckt keihold_core inp inn outp outn ibias int_en int_rst loop cmp_en strobe hi lo hp hn vdd vss
+.subckt keihold_core inp inn outp outn tiap tian intp intn iop ion ibias int_en int_rst loop cmp_en strobe hi lo hp hn
++ vdd vss
+
+* OPEN OP-AMP OUTPUTS
+* The TIA op-amp drives tiap and tian, the integrator op-amp iop and ion. Every parent joins them to outp, outn,
+* intp and intn, and the stability testbench breaks its loops there.
 
 * BIAS
 xbias ibias vcm ib_tia ib_int ib_gm ib_cmp vdd vss bias
 
 * TIA
 * inp drives the inverting input, so a current into inp lowers v(outp, outn)
-xtia inn inp outp outn vcm ib_tia vdd vss tia_opamp
+xtia inn inp tiap tian vcm ib_tia vdd vss tia_opamp
 * Rf: four 1.25 kOhm rppd units per side, the unit the comparator ladder copies
 xrfp1 outp rfp1 vss rppd w=2u l=9.4u b=0
 xrfp2 rfp1 rfp2 vss rppd w=2u l=9.4u b=0
@@ -37,7 +42,7 @@ xrin2 rin1 rin2 vss rppd w=0.5u l=134.6u b=0
 xrin3 rin2 rin3 vss rppd w=0.5u l=134.6u b=0
 xrin4 rin3 rin4 vss rppd w=0.5u l=134.6u b=0
 xrin5 rin4 sump vss rppd w=0.5u l=134.6u b=0
-xint sump sumn intp intn vcm ib_int int_en int_rst vdd vss int_opamp
+xint sump sumn iop ion vcm ib_int int_en int_rst vdd vss int_opamp
 xcip1 sumn intp cap_cmim w=57.7u l=57.7u
 xcip2 sumn intp cap_cmim w=57.7u l=57.7u
 xcin1 sump intn cap_cmim w=57.7u l=57.7u

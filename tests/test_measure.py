@@ -196,17 +196,80 @@ def test_flag_run_without_strobe_fails(tmp_path):
 
 
 # START-UP
-def test_startup_times(tmp_path):
+def startup_trace(vcmo=None, intp=None, intn=None, vcm=0.5):
+    """Supply ramp, output common mode settling at vcm with 2 us, integrator wake at 30 us and release at 34 us."""
     t = np.arange(0, 40e-6, 0.01e-6)
-    vcmo = 0.5 * (1 - np.exp(-t / 2e-6))
-    enable = np.where(t > 30e-6, 1.2, 0.0)
-    intp = np.where(t > 30e-6, 0.5 + 0.1 * np.exp(-(t - 30e-6) / 0.5e-6), 0.6)
-    intn = np.where(t > 30e-6, 0.5 - 0.1 * np.exp(-(t - 30e-6) / 1e-6), 0.4)
-    write(tmp_path / "startup.dat", {"time": t, "vcmo": vcmo, "intp": intp, "intn": intn, "int_en": enable,
-                                     "supply": np.full_like(t, 1.2)})
+    if vcmo is None:
+        vcmo = vcm * (1 - np.exp(-t / 2e-6))
+    after = t > 34e-6
+    if intp is None:
+        intp = np.where(after, vcm + 0.1 * np.exp(-(t - 34e-6) / 0.5e-6), vcm + 0.1)
+    if intn is None:
+        intn = np.where(after, vcm - 0.1 * np.exp(-(t - 34e-6) / 1e-6), vcm - 0.1)
+    return {"time": t, "vcmo": vcmo, "vcm": np.full_like(t, vcm), "intp": intp, "intn": intn,
+            "int_en": np.where(t > 30e-6, 1.2, 0.0), "int_rst": np.where((t > 30e-6) & ~after, 1.2, 0.0),
+            "supply": np.full_like(t, 1.2)}
+
+
+def test_startup_times(tmp_path):
+    write(tmp_path / "startup.dat", startup_trace())
     figures = measure.startup(str(tmp_path))
     assert figures["power_up_us"] == pytest.approx(2 * math.log(100), rel=0.01)
-    assert figures["int_wake_us"] == pytest.approx(1 * math.log(20), rel=0.01)
+    # the slower output settles to within 5 mV of its value at the end of the run
+    assert figures["int_wake_us"] == pytest.approx(math.log(0.1 / (5e-3 + 0.1 * math.exp(-6))), rel=0.01)
+
+
+def test_startup_latched_outputs_fail(tmp_path):
+    trace = startup_trace()
+    t = trace["time"]
+    trace["vcmo"] = np.where(t > 2e-6, 1.2, 0.6 * t / 1e-6)
+    trace["intp"] = np.zeros_like(t)
+    trace["intn"] = np.zeros_like(t)
+    write(tmp_path / "startup.dat", trace)
+    figures = measure.startup(str(tmp_path))
+    assert figures["power_up_us"] == measure.NOT_SETTLED_US
+    assert figures["int_wake_us"] == measure.NOT_SETTLED_US
+
+
+def test_startup_starved_output_fails(tmp_path):
+    t = startup_trace()["time"]
+    write(tmp_path / "startup.dat", startup_trace(vcmo=0.1 * (1 - np.exp(-t / 2e-6))))
+    assert measure.startup(str(tmp_path))["power_up_us"] == measure.NOT_SETTLED_US
+
+
+@pytest.mark.parametrize("error", [45e-3, -45e-3])
+def test_startup_settled_off_vcm_fails_in_both_signs(tmp_path, error):
+    t = startup_trace()["time"]
+    write(tmp_path / "startup.dat", startup_trace(vcmo=(0.5 + error) * (1 - np.exp(-t / 2e-6))))
+    figures = measure.startup(str(tmp_path))
+    assert figures["power_up_us"] == measure.NOT_SETTLED_US
+    assert figures["vcmo_error_mv"] == pytest.approx(error * 1e3, rel=0.01)
+
+
+def test_startup_integrator_off_vcm_or_unbalanced_fails(tmp_path):
+    t = startup_trace()["time"]
+    write(tmp_path / "startup.dat", startup_trace(intp=np.full_like(t, 0.52), intn=np.full_like(t, 0.52)))
+    assert measure.startup(str(tmp_path))["int_wake_us"] == measure.NOT_SETTLED_US
+    write(tmp_path / "startup.dat", startup_trace(intp=np.full_like(t, 0.504), intn=np.full_like(t, 0.496)))
+    assert measure.startup(str(tmp_path))["int_wake_us"] == measure.NOT_SETTLED_US
+
+
+def test_startup_counts_wake_from_reset_release(tmp_path):
+    trace = startup_trace()
+    t = trace["time"]
+    # settled long before the release: the wake is zero, not the 4 us of reset
+    trace["intp"] = np.where(t > 30e-6, 0.5, 0.6)
+    trace["intn"] = np.where(t > 30e-6, 0.5, 0.4)
+    write(tmp_path / "startup.dat", trace)
+    assert measure.startup(str(tmp_path))["int_wake_us"] == 0.0
+
+
+def test_startup_without_release_fails(tmp_path):
+    trace = startup_trace()
+    trace["int_rst"] = np.where(trace["time"] > 30e-6, 1.2, 0.0)
+    write(tmp_path / "startup.dat", trace)
+    with pytest.raises(measure.MeasureError):
+        measure.startup(str(tmp_path))
 
 
 # TESTER CYCLE
