@@ -21,10 +21,10 @@ $(COSIM): rtl/keihold_cosim.sv rtl/keihold_seq.sv
 
 # SIMULATION
 sim: $(COSIM)
-	@$(PYTHON) scripts/keihold_sim.py channel --corner '$(CORNER)'
+	@$(PYTHON) scripts/keihold_sim.py channel --corner='$(CORNER)'
 
 tester: $(COSIM)
-	@$(PYTHON) scripts/keihold_sim.py tester --corner '$(CORNER)' --tm '$(TM)' --offset '$(OFFSET)'
+	@$(PYTHON) scripts/keihold_sim.py tester --corner='$(CORNER)' --tm='$(TM)' --offset='$(OFFSET)'
 
 # SIGN-OFF AND TESTS
 test: $(COSIM) pytest signoff pending
