@@ -262,7 +262,57 @@ def startup(folder):
     }
 
 
-BENCHES = {"channel": channel, "drift": drift, "flag": flag, "startup": startup}
+NOISE_BLOCKS = (("gm_pa", ".xcore.xgm."), ("tia_pa", ".xcore.xtia."), ("rf_pa", ".xcore.xrf"))
+
+
+def noise(folder):
+    """Input-referred noise of each block at the noise testbench's one frequency, from ngspice's contributions.
+
+    Every source of a device is listed after the device's own total (name_flicker after name), so the totals are
+    the names that extend no other name. Their root sum of squares must give the total output noise.
+    """
+    path = os.path.join(folder, "noise_parts.txt")
+    if not os.path.isfile(path):
+        raise MeasureError(f"no noise contributions {path}")
+    values = {}
+    with open(path) as handle:
+        for line in handle:
+            if not line.strip():
+                continue
+            name, equals, text = line.partition("=")
+            try:
+                value = float(text)
+            except ValueError:
+                raise MeasureError(f"{path}: unreadable line '{line.strip()}'") from None
+            if not equals or not math.isfinite(value):
+                raise MeasureError(f"{path}: unreadable line '{line.strip()}'")
+            values.setdefault(name.strip(), value)
+    try:
+        output, referred = values["onoise_spectrum"], values["inoise_spectrum"]
+    except KeyError as error:
+        raise MeasureError(f"{path}: no {error.args[0]}") from None
+    if not output > 0 or not referred > 0:
+        raise MeasureError(f"{path}: the total noise is not positive")
+    names = set(values) - {"onoise_spectrum", "inoise_spectrum", "frequency"}
+    sources = {name for name in names if any(name.startswith(other + "_") for other in names if other != name)}
+    totals = {name: values[name] for name in names - sources if name.startswith("onoise_")}
+    if not totals:
+        raise MeasureError(f"{path}: no device contributions")
+    power = sum(value ** 2 for value in totals.values())
+    if abs(math.sqrt(power) / output - 1) > 0.01:
+        raise MeasureError(f"{path}: the contributions add up to {math.sqrt(power):.4g} V/rtHz, not {output:.4g}")
+    gain = output / referred
+    figures = {}
+    shared = 0.0
+    for figure, mark in NOISE_BLOCKS:
+        block = sum(value ** 2 for name, value in totals.items() if mark in name)
+        shared += block
+        figures[figure] = math.sqrt(block) / gain * 1e12
+    figures["rest_pa"] = math.sqrt(max(power - shared, 0.0)) / gain * 1e12
+    return figures
+
+
+BENCHES = {"channel": channel, "drift": drift, "flag": flag, "startup": startup, "noise": noise}
 
 
 def main(argv):

@@ -64,8 +64,10 @@ let held_error_mv = 1e3 * max(abs(v(hp) - {$loopplot}.hp_loop), abs(v(hn) - {$lo
 
 * NOISE AT 1 MHZ
 * Referred to iin, the input noise is the differential output noise over |Zt|. A value that is not a positive
-* number (nan) fails the row. ngspice 45 refuses .noise under KLU, so the default solver is kept.
-noise v(outp,outn) iin lin 1 1meg 1meg
+* number (nan) fails the row. ngspice 45 refuses .noise under KLU, so the default solver is kept. Each device's
+* contribution goes to noise_parts.txt, which the measurement sums by block.
+noise v(outp,outn) iin lin 1 1meg 1meg 1
+print all > noise_parts.txt
 let in_pa = 1e12 * inoise_spectrum
 let noise_valid = in_pa gt 0
 

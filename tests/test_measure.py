@@ -297,3 +297,53 @@ def test_spice_number_suffixes_and_sign():
     assert keihold_sim.spice_number("2e-3") == pytest.approx(0.002)
     with pytest.raises(ValueError):
         keihold_sim.spice_number("25 mm")
+
+
+# NOISE SHARES
+def noise_parts(path, gm, tia, rf, rest, zt=1e4, total=None):
+    """Output densities in V/rtHz for one device of each block, with sub-sources listed after each device."""
+    lines = []
+    output = math.sqrt(gm ** 2 + tia ** 2 + rf ** 2 + rest ** 2) if total is None else total
+    lines += ["frequency = 1.0e+06", f"inoise_spectrum = {output / zt:.10e}"]
+    for name, value in (("n.xcore.xgm.xm1.nsg13_lv_pmos", gm), ("n.xcore.xtia.xm1.nsg13_lv_pmos", tia),
+                        ("n.xcore.xrfp1.nr1", rf), ("r.rtiep", rest)):
+        lines.append(f"onoise_{name} = {value:.10e}")
+        lines.append(f"onoise_{name}_flicker = {value / 2:.10e}")
+        lines.append(f"onoise_{name}_flicker = 0.0")
+    lines.append(f"onoise_spectrum = {output:.10e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_noise_shares_known_answer(tmp_path):
+    noise_parts(tmp_path / "noise_parts.txt", 2e-8, 1e-8, 1.5e-8, 0.2e-8)
+    figures = measure.noise(str(tmp_path))
+    assert figures["gm_pa"] == pytest.approx(2.0, rel=1e-6)
+    assert figures["tia_pa"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["rf_pa"] == pytest.approx(1.5, rel=1e-6)
+    assert figures["rest_pa"] == pytest.approx(0.2, rel=1e-4)
+
+
+def test_noise_shares_follow_their_blocks_in_both_orders(tmp_path):
+    noise_parts(tmp_path / "noise_parts.txt", 1e-8, 2e-8, 1.5e-8, 0.2e-8)
+    figures = measure.noise(str(tmp_path))
+    assert figures["gm_pa"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["tia_pa"] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_noise_contributions_that_miss_the_total_fail(tmp_path):
+    noise_parts(tmp_path / "noise_parts.txt", 2e-8, 1e-8, 1.5e-8, 0.2e-8, total=5e-8)
+    with pytest.raises(measure.MeasureError):
+        measure.noise(str(tmp_path))
+
+
+def test_noise_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.noise(str(tmp_path))
+    noise_parts(tmp_path / "noise_parts.txt", 2e-8, 1e-8, 1.5e-8, 0.2e-8)
+    text = (tmp_path / "noise_parts.txt").read_text()
+    (tmp_path / "noise_parts.txt").write_text(text.replace("onoise_spectrum = ", "onoise_spectrum = x"))
+    with pytest.raises(measure.MeasureError):
+        measure.noise(str(tmp_path))
+    (tmp_path / "noise_parts.txt").write_text(text.replace("inoise_spectrum", "noise_spectrum"))
+    with pytest.raises(measure.MeasureError):
+        measure.noise(str(tmp_path))
