@@ -40,8 +40,10 @@ let isrc = (v(srcp) - v(inp)) / 500
 let idd = -i(vdd)
 let supply = v(vdd)
 let vhold = v(xdut.hp) - v(xdut.hn)
+let vcm = v(xdut.xcore.vcm)
+let int_en = v(xdut.int_en)
 set wr_singlescale
 set wr_vecnames
-wrdata channel.dat vd loop isrc idd supply vhold
+wrdata channel.dat vd loop isrc idd supply vhold vcm int_en
 .endc
 .end

@@ -142,9 +142,14 @@ def settle_time(t, x, start, final, band):
     return float(times[last + 1] - start)
 
 
+def vcm_step(t, vcm, when):
+    """Change of the common-mode reference across a power-up or power-down of the integrator."""
+    return window_mean(t, vcm, when + 2e-6, when + 3e-6) - window_mean(t, vcm, when - 1e-6, when)
+
+
 # TESTBENCHES
 def channel(folder):
-    w = load(os.path.join(folder, "channel.dat"), ["vd", "loop", "isrc", "idd", "supply"])
+    w = load(os.path.join(folder, "channel.dat"), ["vd", "loop", "isrc", "idd", "supply", "vcm", "int_en"])
     t, vd = w["time"], w["vd"]
     half = w["supply"][0] / 2
     closing = edge_time(t, w["loop"], half, rising=True)
@@ -155,6 +160,8 @@ def channel(folder):
     tone = opening + 10e-6
     zt = gain_db(phasor(t, vd, 100e3, tone + 10e-6, tone + 30e-6),
                  phasor(t, w["isrc"], 100e3, tone + 10e-6, tone + 30e-6))
+    wake = edge_time(t, w["int_en"], half, rising=True)
+    hold = edge_time(t, w["int_en"], half, rising=False, after=wake)
     return {
         "residual_mv": abs(residual) * 1e3,
         "residual_signed_mv": residual * 1e3,
@@ -162,6 +169,8 @@ def channel(folder):
         "idd_hold_ma": current * 1e3,
         "zt_db": zt,
         "loop_us": (opening - closing) * 1e6,
+        "vcm_wake_step_mv": vcm_step(t, w["vcm"], wake) * 1e3,
+        "vcm_hold_step_mv": vcm_step(t, w["vcm"], hold) * 1e3,
     }
 
 

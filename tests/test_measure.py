@@ -93,6 +93,13 @@ def test_settle_time():
     assert measure.settle_time(t, x, 0.0, 0.5, 5e-3) == pytest.approx(1e-6 * math.log(20), rel=1e-3)
 
 
+def integrator_power(t, wake_step, hold_step):
+    """int_en from 3.5 us to 56.5 us, with vcm stepping at each edge."""
+    int_en = np.where((t >= 3.5e-6) & (t < 56.5e-6), 1.2, 0.0)
+    vcm = 0.5 + np.where(t >= 3.5e-6, wake_step, 0.0) + np.where(t >= 56.5e-6, hold_step, 0.0)
+    return {"vcm": vcm, "int_en": int_en}
+
+
 def test_channel_figures_from_known_waveform(tmp_path):
     t, v, closing, opening = decay(3.5e-6, -100, 2.0, closing=7.5e-6, opening=55.5e-6, points=40001)
     t = np.linspace(0, 100e-6, 40001)
@@ -104,8 +111,10 @@ def test_channel_figures_from_known_waveform(tmp_path):
     loop = np.where((t >= closing) & (t < opening), 1.2, 0.0)
     idd = np.full_like(t, 0.6e-3)
     write(tmp_path / "channel.dat", {"time": t, "vd": v, "loop": loop, "isrc": isrc, "idd": idd,
-                                     "supply": np.full_like(t, 1.2)})
+                                     "supply": np.full_like(t, 1.2), **integrator_power(t, 3e-3, -2e-3)})
     figures = measure.channel(str(tmp_path))
+    assert figures["vcm_wake_step_mv"] == pytest.approx(3.0, rel=1e-3)
+    assert figures["vcm_hold_step_mv"] == pytest.approx(-2.0, rel=1e-3)
     assert figures["residual_mv"] == pytest.approx(2.0, rel=1e-2)
     assert figures["cancel_us"] == pytest.approx(3.5 * math.log(102 / 7), rel=1e-2)
     assert figures["idd_hold_ma"] == pytest.approx(0.6, rel=1e-3)
@@ -121,7 +130,8 @@ def test_negative_residual_is_reported_as_magnitude(tmp_path):
     isrc = np.where(tone, 1e-6 * np.sin(2 * math.pi * 100e3 * t), 0.0)
     v = v + np.where(tone, -10e-3 * np.sin(2 * math.pi * 100e3 * t), 0.0)
     write(tmp_path / "channel.dat", {"time": t, "vd": v, "loop": loop, "isrc": isrc,
-                                     "idd": np.full_like(t, 1e-3), "supply": np.full_like(t, 1.2)})
+                                     "idd": np.full_like(t, 1e-3), "supply": np.full_like(t, 1.2),
+                                     **integrator_power(t, -1e-3, 1e-3)})
     figures = measure.channel(str(tmp_path))
     assert figures["residual_mv"] == pytest.approx(9.0, rel=1e-3)
     assert figures["residual_signed_mv"] == pytest.approx(-9.0, rel=1e-3)
