@@ -4,8 +4,9 @@ OFFSET ?= 25m
 CONFIG := signoff/keihold.toml
 COSIM := build/cosim/keihold_cosim.so
 PYTHON ?= python3
+JOBS ?= 8
 
-.PHONY: all rtl sim tester test pytest signoff pending lint layout model datasheet clean
+.PHONY: all rtl sim tester test pytest signoff pending corners mismatch layout model datasheet clean
 
 all: rtl
 
@@ -40,6 +41,14 @@ signoff: $(COSIM)
 
 pending:
 	@echo "Open items (signoff/pending):"; cat signoff/pending
+
+# SWEEPS
+# Longer than CI. Each writes its table into doc/, misses included.
+corners: $(COSIM)
+	$(PYTHON) scripts/sweeps.py corners -j $(JOBS)
+
+mismatch: $(COSIM)
+	$(PYTHON) scripts/sweeps.py mismatch -j $(JOBS)
 
 # PARTS NOT BUILT YET
 layout model datasheet:

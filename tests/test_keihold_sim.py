@@ -74,3 +74,11 @@ def test_simulation_without_waveform_fails_the_call(tmp_path, monkeypatch):
     with pytest.raises(SystemExit) as stop:
         keihold_sim.simulate("signoff/keihold.toml", "tester", "tt_1v20_27", str(tmp_path))
     assert "wrote no waveform" in str(stop.value)
+
+
+# SWEEP STATISTICS
+def test_mismatch_statistics_known_answer():
+    import sweeps
+    mean, sigma = sweeps.statistics([1.0, -1.0, 3.0, 1.0])
+    assert mean == pytest.approx(1.0)
+    assert sigma == pytest.approx((8 / 3) ** 0.5)
