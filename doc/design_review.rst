@@ -3,8 +3,9 @@ Design review of the keihold plan
 
 We keep here the faults that reviews found in the plan before design, and what covers each in this project. D1 to
 D10 come from the first review (the design review of the plan, its table of faults). D11 and D12 come from a second
-reading of the plan and the specification. Severity is the reviewers'. "Pending" means the covering test is listed
-in ``signoff/pending`` and not built yet.
+reading of the plan and the specification. D13 to D22 come from the review of the first channel, and D23 to D27
+from the review of the revised plan. Severity is the reviewers'. "Pending" means the covering test is listed in
+``signoff/pending`` and not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -98,3 +99,31 @@ in ``signoff/pending`` and not built yet.
        begins. The port table asks for tm to be stable from the rise of start until busy rises.
      - The flag deck raises and lowers tm with a shortest legal start in each of its four runs, and its
        measurement fails a run that ends without a strobe.
+   * - D13
+     - high
+     - The start-up figures measured settling to the trace's own later value, so a latched circuit (outputs at vdd)
+       or a starved one (outputs near 0.1 V) passed, and the integrator wake was taken while int_rst was still high.
+     - ``startup`` in ``benches/measure.py`` prints 1000 us when the settled output common mode is more than 10 mV
+       from v(vcm), or when the integrator's outputs, after int_rst falls, end more than 10 mV from v(vcm) in common
+       mode or 5 mV apart. The wake counts from int_rst falling, which the testbench now releases 4 us after int_en
+       rises, as the sequencer's WAKE state does.
+     - ``startup_power`` and ``startup_int_wake`` rows. Tests with a latched, a starved and an offset trace of both
+       signs, an unbalanced integrator and a release after settling in ``tests/test_measure.py``.
+   * - D19
+     - low
+     - The stability testbench kept a written-out copy of ``keihold_core`` that had to follow every change of it.
+     - ``keihold_core`` brings the TIA op-amp outputs (tiap, tian) and the integrator op-amp outputs (iop, ion) out
+       on pins beside the networks' nets. ``keihold`` and the held-state testbenches join them, and the stability
+       testbench breaks its differential loops there. No copy of the core is left in ``benches/``.
+     - ``benches/stability.sp`` instantiates ``keihold_core`` itself. Its check that the broken and joined cores share
+       one operating point stays.
+   * - D20
+     - medium
+     - ``make tester`` refused a negative OFFSET, shared one deck folder between runs (a 5 mV run printed a 25 mV
+       result with exit 0), ignored a failed simulation and ran OFFSET=1 without a word.
+     - The Makefile passes ``--offset=$(OFFSET)``. Every call of ``scripts/keihold_sim.py`` makes its own folder under
+       ``build/runs/`` and runs ``signoff sim`` with ``--out`` there. A non-zero exit or a missing waveform fails
+       the call, and an offset beyond 100 mV is refused with the reason.
+     - ``tests/test_keihold_sim.py``: offsets of both signs, refused offsets, distinct folders, a failed and an
+       empty simulation. Two ``make tester`` runs at once (-5 mV and +25 mV) at tt_1v20_27 each printed their own
+       case.
