@@ -54,13 +54,18 @@ Cw_intn intn vss 50f
 
 * SAMPLE AND HOLD
 xsw intp intn hp hn loop vdd vss sample_switch
-* C_H: 10 pF per side at the gm gates
+* C_H: 20 pF per side at the gm gates, four plates each. The wider gm pair leaks about twice the current of the
+* first one at 85 C, and the larger C_H keeps the hold drift where it was.
 xchp1 hp vss cap_cmim w=57.7u l=57.7u
 xchp2 hp vss cap_cmim w=57.7u l=57.7u
+xchp3 hp vss cap_cmim w=57.7u l=57.7u
+xchp4 hp vss cap_cmim w=57.7u l=57.7u
 xchn1 hn vss cap_cmim w=57.7u l=57.7u
 xchn2 hn vss cap_cmim w=57.7u l=57.7u
-Cw_hp hp vss 30f
-Cw_hn hn vss 30f
+xchn3 hn vss cap_cmim w=57.7u l=57.7u
+xchn4 hn vss cap_cmim w=57.7u l=57.7u
+Cw_hp hp vss 50f
+Cw_hn hn vss 50f
 
 * CORRECTION
 * a positive v(hp, hn) drives current into inn and out of inp, against the offset that raised it
