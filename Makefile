@@ -4,11 +4,14 @@ OFFSET ?= 25m
 CONFIG := signoff/keihold.toml
 COSIM := build/cosim/keihold_cosim.so
 PYTHON ?= python3
+# the KLayout Python of the design environment, with klayout.db
+PYTHON_EXE ?= python3
+GDS := build/gds/tia_opamp.gds
 JOBS ?= 8
 
-.PHONY: all rtl sim tester test pytest signoff pending corners mismatch layout model datasheet clean
+.PHONY: all rtl gds sim tester test pytest signoff pending corners mismatch layout model datasheet clean
 
-all: rtl
+all: rtl gds
 
 # SEQUENCER FOR D_COSIM
 rtl: $(COSIM)
@@ -20,20 +23,32 @@ $(COSIM): rtl/keihold_cosim.sv rtl/keihold_seq.sv
 	cd build/cosim && ngspice -b vlnggen -- -sv keihold_cosim.v > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
 	test -f $@ || (cat build/cosim/vlnggen.log; echo "vlnggen made no $@"; exit 1)
 
+# TIA OP-AMP LAYOUT
+# Every rule that simulates needs the GDS, because the sign-off configuration simulates the extracted op-amp.
+gds: $(GDS)
+
+$(GDS): layout/tia_opamp.py cells/tia_opamp.sp
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/tia_opamp.py $@
+
+layout: $(GDS)
+	signoff run signoff/tia_opamp.toml
+	$(PYTHON_EXE) scripts/layout_png.py $(GDS) doc/tia_opamp_layout.png
+
 # SIMULATION
-sim: $(COSIM)
+sim: $(COSIM) $(GDS)
 	@$(PYTHON) scripts/keihold_sim.py channel --corner='$(CORNER)'
 
-tester: $(COSIM)
+tester: $(COSIM) $(GDS)
 	@$(PYTHON) scripts/keihold_sim.py tester --corner='$(CORNER)' --tm='$(TM)' --offset='$(OFFSET)'
 
 # SIGN-OFF AND TESTS
-test: $(COSIM) pytest signoff pending
+test: $(COSIM) $(GDS) pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(COSIM)
+signoff: $(COSIM) $(GDS)
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \
@@ -44,14 +59,14 @@ pending:
 
 # SWEEPS
 # Longer than CI. Each writes its table into doc/, misses included.
-corners: $(COSIM)
+corners: $(COSIM) $(GDS)
 	$(PYTHON) scripts/sweeps.py corners -j $(JOBS)
 
-mismatch: $(COSIM)
+mismatch: $(COSIM) $(GDS)
 	$(PYTHON) scripts/sweeps.py mismatch -j $(JOBS)
 
 # PARTS NOT BUILT YET
-layout model datasheet:
+model datasheet:
 	@echo "make $@: not built yet. The $@ is on the open-items list in signoff/pending."; exit 1
 
 clean:

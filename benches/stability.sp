@@ -231,6 +231,14 @@ if open_error > 1e-3
   let pm_tia_deg = 0
   let pm_int_deg = 0
 end
+* A kill capacitor on a node that the netlist does not have would make a floating node of its own and kill nothing.
+let kill_low = min(op1.v(xcm.xtia.ncm), op1.v(xcm.xtia.sb), op1.v(xcm.xint.ncm), op1.v(xcm.xgm.ncm))
+if kill_low < 0.05
+  echo "a CMFB kill node sits at $&kill_low V, so it is not the cell's own node"
+  let pm_tia_cm_deg = 0
+  let pm_int_cm_deg = 0
+  let pm_gm_cm_deg = 0
+end
 if dcoc_error > 1e-3
   echo "inductor-closed core differs from the loop-closed core by $&dcoc_error V"
   let pm_dcoc_deg = 0

@@ -55,14 +55,4 @@ XM12 x1p vcm sb sb sg13_lv_pmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.6u pd=20.6
 XM13 x1n vcm sb sb sg13_lv_pmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.6u pd=20.6u
 XM14 ncm ncm vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.16p ad=1.16p ps=9.16u pd=9.16u
 
-* WIRE LOAD
-Cw_x1p x1p vss 10f
-Cw_x1n x1n vss 10f
-Cw_outp outp vss 20f
-Cw_outn outn vss 20f
-Cw_tail tail vss 10f
-Cw_cms cms vss 5f
-Cw_ncm ncm vss 5f
-Cw_ncm_slow ncm_slow vss 10f
-
 .ends
