@@ -14,7 +14,7 @@ OFFSETS_V = (10e-3, 15e-3, -15e-3)   # the channel's source, and the full correc
 
 # Enable, reset and logic devices, by cell and instance. The rule is for devices that carry signal or bias current.
 EXEMPT = {
-    "int_opamp": r"xm(eb|ed|rb|rd)1[np]|xmbsw|xmbup|xmoff[pnc]|xmtie[pn]|xmrst[pn]",
+    "int_opamp": r"xm(eb|ed|rb|rd)1[np]|xmbsw|xmbup|xmft[pn]|xmoff[pnc]|xmtie[pn]|xmrst[pn]",
     "sample_switch": r"xm.*",
     "window_comp": r"xm(enb|end|stb|std|clk)\d[np]|xm(b|lu|ll|tu|tl)sw|xmkeep|xml[ul](t|a|b|pa|pb|na|nb)|xmr[ul].*|xmo[ul].*",
 }

@@ -169,12 +169,14 @@ let t_gm_cm = (ac10.v(cm_inp) + ac10.v(cm_inn)) / (ac9.v(cm_inp) + ac9.v(cm_inn)
 let t_dcoc = -(ac11.v(dc_intp) - ac11.v(dc_intn)) / (ac11.v(dc_hp) - ac11.v(dc_hn))
 
 * OP-AMP GAINS IN THE CIRCUIT
-* The gain that each op-amp has with its real load is its return ratio over the network's transfer from the
-* op-amp output to its inputs, A = T * v(net) / v(in). The voltage at the op-amp's own pins under injection would
-* read about 10 dB high, because the injection also drives the op-amp's output resistance. The TIA op-amp's
-* non-inverting input is the core's inn. 10 Hz stands for DC.
+* The TIA op-amp's gain with its real load is its return ratio over the network's transfer from its output to
+* its inputs, A = T * v(net) / v(in). The voltage at the op-amp's own pins under injection would read about 10 dB
+* high, because the injection also drives the op-amp's output resistance. Its non-inverting input is the core's
+* inn. The integrator's gain is read in the offset-cancellation core, where the switch is open and nothing is
+* injected at its outputs. The 1 F on hp and hn of the differential core would load it through the closed switch.
+* 10 Hz stands for DC.
 let a_tia = t_tia * (ac1.v(dm_outp) - ac1.v(dm_outn)) / (ac1.v(dm_inn) - ac1.v(dm_inp))
-let a_int = t_int * (ac3.v(dm_intp) - ac3.v(dm_intn)) / (ac3.v(xdm.sump) - ac3.v(xdm.sumn))
+let a_int = (ac11.v(dc_intp) - ac11.v(dc_intn)) / (ac11.v(xdc.sump) - ac11.v(xdc.sumn))
 let k100 = 0
 let k = 0
 dowhile k < length(f)
@@ -232,7 +234,16 @@ if open_error > 1e-3
   let pm_int_deg = 0
 end
 * A kill capacitor on a node that the netlist does not have would make a floating node of its own and kill nothing.
-let kill_low = min(op1.v(xcm.xtia.ncm), op1.v(xcm.xtia.sb), op1.v(xcm.xint.ncm), op1.v(xcm.xgm.ncm))
+let kill_low = op1.v(xcm.xtia.ncm)
+if op1.v(xcm.xtia.sb) < kill_low
+  let kill_low = op1.v(xcm.xtia.sb)
+end
+if op1.v(xcm.xint.ncm) < kill_low
+  let kill_low = op1.v(xcm.xint.ncm)
+end
+if op1.v(xcm.xgm.ncm) < kill_low
+  let kill_low = op1.v(xcm.xgm.ncm)
+end
 if kill_low < 0.05
   echo "a CMFB kill node sits at $&kill_low V, so it is not the cell's own node"
   let pm_tia_cm_deg = 0

@@ -23,16 +23,21 @@ xmt tail pb vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=4.35p ad=4.35p ps=28.7u pd=2
 * Input pair: its offset is the residual offset, so 80 um2 each for sigma(Vos) near 0.5 mV. Weak inversion.
 xm1 x1p inp tail tail sg13_lv_pmos w=40u l=2u ng=4 as=8.7p ad=8.7p ps=61.7u pd=61.7u
 xm2 x1n inn tail tail sg13_lv_pmos w=40u l=2u ng=4 as=8.7p ad=8.7p ps=61.7u pd=61.7u
-* loads, long for low gm and offset, set by the CMFB
-xm3 x1p ncm vss vss sg13_lv_nmos w=6u l=4u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u
-xm4 x1n ncm vss vss sg13_lv_nmos w=6u l=4u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u
+* Loads, set by the CMFB. W/L = 4 keeps Vdsat near 0.18 V at ff_1v32_85, where x1p sits only 0.24 V up.
+xm3 x1p ncm vss vss sg13_lv_nmos w=16u l=4u ng=2 as=4.64p ad=2.32p ps=17.16u pd=8.58u
+xm4 x1n ncm vss vss sg13_lv_nmos w=16u l=4u ng=2 as=4.64p ad=2.32p ps=17.16u pd=8.58u
 
 * OUTPUT STAGE
-* 40 uA common source, wide so its Vdsat stays near 0.1 V and the outputs swing to 0.15 V at ss
-xm5 outp x1p vss vss sg13_lv_nmos w=24u l=0.5u ng=4 as=4.64p ad=4.64p ps=34.3u pd=34.3u
-xm6 outn x1n vss vss sg13_lv_nmos w=24u l=0.5u ng=4 as=4.64p ad=4.64p ps=34.3u pd=34.3u
+* 40 uA common source. Short for the halo's higher Vt, which lifts x1p for the loads at ff, with a Vdsat near
+* 0.15 V so the low output keeps 75 mV of margin at ss_1v08_85.
+xm5 outp x1p fp vss sg13_lv_nmos w=16.8u l=0.35u ng=4 as=3.654p ad=2.436p ps=14.34u pd=9.56u
+xm6 outn x1n fn vss sg13_lv_nmos w=16.8u l=0.35u ng=4 as=3.654p ad=2.436p ps=14.34u pd=9.56u
 xm7 outp pb vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=8.7p ad=8.7p ps=61.7u pd=61.7u
 xm8 outn pb vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=8.7p ad=8.7p ps=61.7u pd=61.7u
+* Enable footers. Stacked under the off output devices, they cut the hold leakage into vcm from 336 nA to
+* about 1 nA at ff_1v32_85.
+xmftp fp end vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.16p ad=0.87p ps=12.9u pd=8.58u
+xmftn fn end vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.16p ad=0.87p ps=12.9u pd=8.58u
 
 * MILLER COMPENSATION
 * 2 pF with a nulling resistor near 1/gm5
@@ -47,13 +52,15 @@ xrsp outp cms vss rppd w=0.5u l=280u b=0
 xrsn outn cms vss rppd w=0.5u l=280u b=0
 xcsp outp cms cap_cmim w=10u l=10u
 xcsn outn cms cap_cmim w=10u l=10u
-* Error pair, 10 uA. The sense side feeds the load diode. A rising output lowers the load current and x1p rises.
+* Error pair, 10 uA, in its own well so that its tail keeps 50 mV at ff. The sense side feeds the load diode. A
+* rising output lowers the load current and x1p rises. The reference device is 5% wider, which cancels the
+* output common-mode error of the diode mirror (loads and diode at different Vds) to within 3 mV at every corner.
 xmtc sc pb vdd vdd sg13_lv_pmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-xmcs ncm cms sc vdd sg13_lv_pmos w=8u l=1u ng=2 as=1.74p ad=1.74p ps=12.9u pd=12.9u
-xmcr cr vcm sc vdd sg13_lv_pmos w=8u l=1u ng=2 as=1.74p ad=1.74p ps=12.9u pd=12.9u
-* load diode at 5 uA sets 10 uA per load (1:2)
-xmd ncm ncm vss vss sg13_lv_nmos w=3u l=4u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
-xmdr cr cr vss vss sg13_lv_nmos w=3u l=4u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+xmcs ncm cms sc sc sg13_lv_pmos w=8u l=1u ng=2 as=1.74p ad=1.74p ps=12.9u pd=12.9u
+xmcr cr vcm sc sc sg13_lv_pmos w=8.4u l=1u ng=2 as=1.83p ad=1.83p ps=13.3u pd=13.3u
+* load diode at 5 uA sets 10 uA per load (1:2), one finger of the loads' width
+xmd ncm ncm vss vss sg13_lv_nmos w=8u l=4u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
+xmdr cr cr vss vss sg13_lv_nmos w=8u l=4u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
 
 * POWER-DOWN CLAMPS
 * Powered down, the first stage is pulled low so the output NMOS is off, and both outputs are tied to vcm. The
@@ -77,5 +84,7 @@ Cw_outn outn vss 20f
 Cw_tail tail vss 10f
 Cw_pb pb vss 20f
 Cw_ncm ncm vss 5f
+Cw_fp fp vss 5f
+Cw_fn fn vss 5f
 
 .ends int_opamp
