@@ -79,3 +79,35 @@ Held gm gates moved at ff_1v32_85
    tails also reaches the output. With the 24/0.3 um pair, 2 um tail mirrors and a 200 kOhm and 10 pF filter on
    the tail bias, the input noise at ff_1v32_85 is 2.86 pA/rtHz (the same run), where the first cell gave
    2.95 pA/rtHz.
+
+Transconductor noise above its budget
+   At ff_1v32_85 the noise testbench gave the gm 2.14 pA/rtHz of the 2.86 pA/rtHz input noise (the contributions
+   of its devices summed by ``benches/measure.py noise``, schematic, before this change). Two causes added up. With
+   the degeneration between split tails, nearly all of each tail's noise reached the outputs differentially, and
+   the 24/0.3 um pair had a large flicker share. The gm now has one 35 uA tail shared by both legs, with the
+   degeneration split into two legs to it, so the tail noise is common mode. The pair is 64/0.3 um for less
+   flicker, and C_H is 20 pF per side for its larger gate leakage. A 96/0.3 um pair, tried first, moved the held
+   gates 0.91 mV at ff_1v32_85 against the 1 mV check. ``signoff sim`` of the noise testbench (schematic, before the
+   TIA op-amp was drawn) then gave the gm 1.75, 1.60 and 1.86 pA/rtHz at tt_1v20_27, ss_1v08_m40 and ff_1v32_85.
+
+Transconductor CMFB tails in triode at ff_1v32_85
+   With the sense pair's bulk at vdd and VCM at 0.69 V, body effect left the 5 uA CMFB tails 11 to 26 mV in
+   triode. The sense and reference devices now sit in wells at their sources, and the tails are 8/2 um. The output
+   sinks went from 4/4 to 7/4 um, because at ss, 1.08 V and 85 C VCM is only 0.33 V. Operating points of the
+   headroom testbench's states in scratch decks at the nine corners (schematic) gave every gm device at least
+   54 mV.
+
+Integrator loads in triode and its leakage into VCM
+   At ff_1v32_85 the integrator's first-stage loads had Vds 0.211 V against Vdsat 0.242 V. They are now 16/4 um,
+   and the output devices 16.8/0.35 um, whose higher threshold lifts x1p. In hold the off output NMOS leaked 336 nA
+   each into vcm through the tie switches, so vcm stepped about 18 mV at every wake and hold entry (the channel
+   testbench at ff_1v32_85 printed vcm_wake_step_mv = 18.3 and vcm_hold_step_mv = -17.2, schematic). An enable
+   footer under each output NMOS cuts that to about 1 nA. The CMFB error pair sits in its own well so that its
+   tail keeps 50 mV at ff, and its reference device is 5% wider to centre the output common mode.
+
+Integrator gain boost not taken
+   Once its loads left triode the integrator gave about 55 dB (stability testbench, a_int_dc_db, at tt_1v20_27 and
+   ff_1v32_85, schematic integrator). A cross-coupled NMOS pair built from ten 1/0.35 um devices in series per side
+   raised it above 60 dB in a trial, but the lower devices of each stack run in triode by design and the pair sits
+   close to latching. At 55 dB the integrator's finite gain leaves about 0.2 mV of residual with the 10 mV source and
+   0.4 mV at the full range, against a 5 mV limit, so we kept the simpler cell.
