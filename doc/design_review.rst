@@ -127,3 +127,33 @@ from the review of the revised plan. Severity is the reviewers'. "Pending" means
      - ``tests/test_keihold_sim.py``: offsets of both signs, refused offsets, distinct folders, a failed and an
        empty simulation. Two ``make tester`` runs at once (-5 mV and +25 mV) at tt_1v20_27 each printed their own
        case.
+   * - D14, D25
+     - medium, high
+     - VCM runs from 0.30 V to 0.69 V over the corners, and devices ran in triode at corners: the integrator's
+       first-stage loads and the gm CMFB tails at ff_1v32_85, the gm sinks at ss, 1.08 V and 85 C. With bcs rppd at
+       ss, 1.08 V and -40 C every PMOS tail loses about 36 mV more.
+     - The integrator's loads are 16/4 um and its output devices 16.8/0.35 um, and its CMFB pair sits in its own
+       well. The gm CMFB sense devices sit in wells at their sources, its tails are 8/2 um and its sinks 7/4 um. The
+       ``headroom`` testbench enumerates every MOS of the core from the netlist that is simulated, the extracted TIA
+       op-amp included, and prints the smallest Vds - Vdsat (PSP's vds and vdss) over the loop-running and held
+       points at 10 uA, +15 uA and -15 uA of correction. Enable, reset and logic devices are exempt by name, and a
+       device carrying under 0.1 uA is off in that state.
+     - ``headroom`` row of the project (at least 50 mV) at the three corners, and ``make corners`` at the six
+       crossing corners. Tests of the enumeration, both orders of the worst, a triode device, an off device and
+       missing or garbled output in ``tests/test_headroom.py``.
+   * - D16
+     - low
+     - In hold the clamped integrator outputs leaked 336 nA each at ff_1v32_85 into vcm through the tie switches,
+       so vcm stepped 18 to 20 mV at every hold entry and wake.
+     - The leak was the off output NMOS. An enable footer under each one cuts it to about 1 nA. The channel
+       testbench prints vcm_wake_step_mv and vcm_hold_step_mv, the change of vcm across each edge of int_en.
+     - The channel testbench's printed steps at every corner. A test with known steps in ``tests/test_measure.py``.
+       A short dip of vcm at hold entry is still open, see ``signoff/pending``.
+   * - D27
+     - high
+     - Steps used outputs that only another step makes: CI never built the GDS that the layout key needs, and the
+       layout fault would stop ``make layout`` rather than be judged.
+     - A ``gds`` rule of the Makefile builds ``build/gds/tia_opamp.gds``. Every rule that simulates, ``make test`` and
+       ``.ci/run`` depend on it. The layout fault's build step is ``make gds`` alone, so LVS judges the faulty GDS.
+       The model and logic parts of this case come with the model and the sequencer testbenches.
+     - CI from a clean clone. The ``tia_pair_gate_to_other_input`` fault of ``signoff/tia_opamp.toml``.
