@@ -27,6 +27,7 @@ NWELL, M5, TOP1 = layout.layer(31, 0), layout.layer(67, 0), layout.layer(126, 0)
 M1PIN, M1TEXT = layout.layer(8, 2), layout.layer(8, 25)
 
 TRACK = 0.6         # M2 track pitch in a channel
+SIDES = (("inn", "inp"), ("x1n", "x1p"), ("outn", "outp"))   # nets drawn side by side with equal length
 TRUNK = 0.8         # M3 trunk pitch at the left edge
 WIDE = 0.3          # M2 track and M3 trunk width
 
@@ -110,6 +111,11 @@ class Channel:
         (via1 if layer == M1 else via2)(x, self.y[net])
 
     def draw(self, trunks):
+        for first, second in SIDES:
+            if first in self.span and second in self.span:
+                low = min(self.span[first][0], self.span[second][0])
+                high = max(self.span[first][1], self.span[second][1])
+                self.span[first] = self.span[second] = (low, high)
         for net, (low, high) in self.span.items():
             if net in trunks:
                 low = min(low, trunks[net])
@@ -208,6 +214,10 @@ def row(kind, groups, y):
     channel = Channel(y + height + 1.2, nets)
     x = 0.0
     for tie, members in groups:
+        for name in names:
+            if (name in members or any(name in m for m in members if isinstance(m, tuple))) \
+                    and DEVICES[name][1][3] != tie:
+                sys.exit(f"tia_opamp.py: {name} has its bulk on {DEVICES[name][1][3]}, not on its tie {tie}")
         start = x
         x += 1.2
         for member in members:
