@@ -79,25 +79,34 @@ testbench at ss_1v08_m40 with no mismatch (`signoff sim -j 1 signoff/keihold.tom
 | Path | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit per block; `keihold_core.sp` and `keihold.sp` are the parents |
+| `layout/tia_opamp.py` | the TIA op-amp's layout, placed and wired from the kit's PCells (KLayout Python) |
 | `rtl/` | the sequencer in SystemVerilog and its d_cosim wrapper |
-| `benches/` | ngspice testbenches and `measure.py`, the figures taken from their waveforms |
-| `signoff/` | the sign-off configuration, the locked limits and the open items (`signoff/pending`) |
-| `scripts/keihold_sim.py` | designer runs behind `make sim` and `make tester` |
-| `doc/` | the project's design review table and design notes |
+| `benches/` | ngspice testbenches, `headroom.py` (a command testbench) and `measure.py`, the figures taken from the waveforms |
+| `signoff/` | the sign-off configurations, the locked limits and the open items (`signoff/pending`) |
+| `sweeps/corners.toml` | the six crossing corners, for `make corners` (outside `signoff/`, so CI does not run it) |
+| `scripts/` | designer runs behind `make sim` and `make tester`, the sweeps, and the layout picture |
+| `doc/` | the design review table, design notes, sweep tables and plots (each names the run that made it) |
 
 ## Use
 
 ```
 make sim CORNER=tt_1v20_27        # one cancellation at a corner, prints the residual offset
-make tester TM=1 OFFSET=25m       # one test-mode run with a forced offset, prints the flag and the output step
+make tester TM=1 OFFSET=-25m      # one test-mode run with a forced offset, prints the flag and the output step
+make layout                       # draws the TIA op-amp, runs signoff on it (DRC, LVS, its own row), and its PNG
 make test                         # pytest, signoff run on every configuration in signoff/, then the open items
+make corners                      # channel, ac, noise, drift, flag and headroom at the six crossing corners
+make mismatch                     # 64 mismatch samples of channel and flag at typical, 32 at ss_1v08_m40 and ff_1v32_85
 ```
 
 `make sim` and `make tester` take any corner of `signoff/keihold.limits.toml` and list the valid ones when given
-another. `make layout`, `make model` and `make datasheet` say that those parts are not built yet.
+another. Each call runs in a folder of its own under `build/runs/`, so calls can run at once, and a failed
+simulation fails the call. OFFSET must lie within 100 mV, because the window test compares the output with about
+15 mV. `make model` and `make datasheet` say that those parts are not built yet. The sweeps write `doc/corners.rst`,
+`doc/mismatch.rst` and `doc/mismatch_residual.png`, misses included, with the commit that made them.
 
 The project needs ngspice 45, Verilator (through ngspice's vlnggen, for the sequencer in d_cosim), the IHP SG13G2
-kit under `$PDK_ROOT`, Python 3.11 with NumPy and pytest (`requirements.txt`), and `signoff`, the sign-off command
-of this design environment. `signoff run` is the sign-off. Only a run whose last line is SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that everything that failed is on the open-items list. `.ci/run` installs the Python
-packages, builds the sequencer and runs `make test`.
+kit under `$PDK_ROOT`, KLayout's Python with its `klayout.db` module as `$PYTHON_EXE` (for the layout), Python 3.11
+with NumPy, Matplotlib and pytest (`requirements.txt`), and `signoff`, the sign-off command of this design
+environment, which runs Magic and Netgen for the extraction and LVS. `signoff run` is the sign-off. Only a run whose
+last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open-items list.
+`.ci/run` installs the Python packages, builds the sequencer and the GDS, and runs `make test`.
