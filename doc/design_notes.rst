@@ -25,6 +25,23 @@ swings low, with no level shift. The estimate on paper for the full correction r
 
 The sampled corner runs of the residual at ss_1v08_m40 show the margins with mismatch.
 
+TIA op-amp layout
+-----------------
+
+``layout/tia_opamp.py`` reads the devices, sizes and nets from ``cells/tia_opamp.sp`` and places the kit's PCells
+in rows, bottom to top: the NMOS devices on a substrate tie strip, the PMOS devices on vdd, the input pair on its
+tail well with the small CMFB wells beside it, then the rppd resistors and the MIM capacitors. Each row has a channel
+of Metal2 tracks above it, one a net, and every drain, gate and source that is not on the row's tie rises to its
+track in Metal1. Nets that reach more than one channel, and every port, get a Metal3 trunk at the left edge, where
+the port is labelled on Metal1. Side pairs of nets (inp and inn, x1p and x1n, outp and outn) run on neighbouring
+tracks of equal length, and the devices of a side pair sit at mirrored places in each row.
+
+The input pair is drawn as units of two fingers in the order D ABBA ABBA ... D, with a dummy unit at each end whose
+gate, drain and source sit on the tail. The script computes both devices' centroids and stops unless they coincide
+within 10 nm. Every PMOS well sits on its device's bulk net, and the script stops if a device's bulk is not its
+well's tie. Long rppd resistors are drawn as series bars of at most 40 um, joined alternately at the top and the
+bottom, which LVS merges back.
+
 Design failures
 ---------------
 
@@ -111,3 +128,10 @@ Integrator gain boost not taken
    raised it above 60 dB in a trial, but the lower devices of each stack run in triode by design and the pair sits
    close to latching. At 55 dB the integrator's finite gain leaves about 0.2 mV of residual with the 10 mV source and
    0.4 mV at the full range, against a 5 mV limit, so we kept the simpler cell.
+
+Layout rules met on the first drawing
+   Three kit rules shaped the script. The latch-up rule LU.a wants every p+ active within 20 um of a well tie,
+   and the tie is a strip under each row, so the input pair's fingers must stay under about 15 um. A diode-connected
+   device's drain and gate land on the same track, and with the gate contact 0.62 um beyond the last gate the two
+   via pads left a 0.14 um Metal1 notch, so the contact now sits 0.8 um out. Series rppd bars of a third of 113 um
+   were off the 5 nm grid, so bar lengths are rounded to 10 nm, which LVS's 1% tolerance absorbs.
