@@ -143,8 +143,18 @@ def settle_time(t, x, start, final, band):
 
 
 def vcm_step(t, vcm, when):
-    """Change of the common-mode reference across a power-up or power-down of the integrator."""
-    return window_mean(t, vcm, when + 2e-6, when + 3e-6) - window_mean(t, vcm, when - 1e-6, when)
+    """Lasting change of the common-mode reference across a power-up or power-down of the integrator, read 7 us
+    after the edge, once the outputs' ties have settled."""
+    return window_mean(t, vcm, when + 7e-6, when + 8.5e-6) - window_mean(t, vcm, when - 1e-6, when)
+
+
+def vcm_glitch(t, vcm, when):
+    """Largest excursion of the common-mode reference, either sign, within 8.5 us of an edge."""
+    before = window_mean(t, vcm, when - 1e-6, when)
+    value_at(t, vcm, when + 8.5e-6)
+    inside = (t >= when) & (t <= when + 8.5e-6)
+    excursion = vcm[inside] - before
+    return float(excursion[np.argmax(np.abs(excursion))])
 
 
 # TESTBENCHES
@@ -171,6 +181,7 @@ def channel(folder):
         "loop_us": (opening - closing) * 1e6,
         "vcm_wake_step_mv": vcm_step(t, w["vcm"], wake) * 1e3,
         "vcm_hold_step_mv": vcm_step(t, w["vcm"], hold) * 1e3,
+        "vcm_hold_glitch_mv": vcm_glitch(t, w["vcm"], hold) * 1e3,
     }
 
 

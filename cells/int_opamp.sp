@@ -62,11 +62,10 @@ xmcr cr vcm sc sc sg13_lv_pmos w=8.4u l=1u ng=2 as=1.83p ad=1.83p ps=13.3u pd=13
 xmd ncm ncm vss vss sg13_lv_nmos w=8u l=4u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
 xmdr cr cr vss vss sg13_lv_nmos w=8u l=4u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
 
-* POWER-DOWN CLAMPS
-* Powered down, the first stage is pulled low so the output NMOS is off, and both outputs are tied to vcm. The
-* open sample switches then see only a few tens of mV and gate voltages far beyond threshold.
-xmoffp x1p enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xmoffn x1n enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+* POWER-DOWN
+* Powered down, the footers turn the output devices off, the CMFB mirror is pulled low and both outputs are tied to
+* vcm, so the open sample switches see only a few tens of mV. The first stage is left floating. Pulled low, it
+* kicked both outputs down through the Miller capacitors, and the ties then pulled vcm down by about 190 mV.
 xmoffc ncm enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xmtiep outp enb vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xmtien outn enb vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u

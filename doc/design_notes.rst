@@ -122,6 +122,16 @@ Integrator loads in triode and its leakage into VCM
    footer under each output NMOS cuts that to about 1 nA. The CMFB error pair sits in its own well so that its
    tail keeps 50 mV at ff, and its reference device is 5% wider to centre the output common mode.
 
+VCM dipped at every hold entry
+   With the DC step gone, the channel testbench still showed vcm falling by 190 mV at tt_1v20_27 and 230 mV at
+   ss_1v08_m40 (to 0.07 V) within 20 ns of int_en falling, and recovering in about 0.5 us (``signoff run`` at commit
+   0567be4, the channel.dat of each corner). Powering down pulled the integrator's first-stage outputs low, which
+   kicked both op-amp outputs about 0.37 V down through the Miller capacitors, and the ties then pulled vcm after
+   them. The footers already turn the output devices off, so those pull-downs were removed. A scratch transient of
+   the core at ss_1v08_m40 then gave a dip of 1.2 mV, and the channel testbench prints the largest excursion in the
+   8.5 us after the edge as vcm_hold_glitch_mv: a rise of 17, 23 and 10 mV lasting under 0.2 us at tt_1v20_27,
+   ss_1v08_m40 and ff_1v32_85 (``signoff sim`` of the channel testbench, extracted TIA op-amp).
+
 Integrator gain boost not taken
    Once its loads left triode the integrator gave about 55 dB (stability testbench, a_int_dc_db, at tt_1v20_27 and
    ff_1v32_85, schematic integrator). A cross-coupled NMOS pair built from ten 1/0.35 um devices in series per side

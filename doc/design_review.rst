@@ -145,10 +145,12 @@ from the review of the revised plan. Severity is the reviewers'. "Pending" means
      - low
      - In hold the clamped integrator outputs leaked 336 nA each at ff_1v32_85 into vcm through the tie switches,
        so vcm stepped 18 to 20 mV at every hold entry and wake.
-     - The leak was the off output NMOS. An enable footer under each one cuts it to about 1 nA. The channel
-       testbench prints vcm_wake_step_mv and vcm_hold_step_mv, the change of vcm across each edge of int_en.
-     - The channel testbench's printed steps at every corner. A test with known steps in ``tests/test_measure.py``.
-       A short dip of vcm at hold entry is still open, see ``signoff/pending``.
+     - The leak was the off output NMOS. An enable footer under each one cuts it to about 1 nA. The pull-downs on
+       the integrator's first stage, which kicked its outputs and so vcm by 190 mV for 0.5 us at each hold entry,
+       are gone. The channel testbench prints vcm_wake_step_mv and vcm_hold_step_mv, the lasting change of vcm
+       across each edge of int_en, and vcm_hold_glitch_mv, its largest excursion after the hold entry.
+     - The channel testbench's printed figures at every corner. Tests with known steps and excursions of both signs
+       in ``tests/test_measure.py``.
    * - D27
      - high
      - Steps used outputs that only another step makes: CI never built the GDS that the layout key needs, and the

@@ -115,6 +115,7 @@ def test_channel_figures_from_known_waveform(tmp_path):
     figures = measure.channel(str(tmp_path))
     assert figures["vcm_wake_step_mv"] == pytest.approx(3.0, rel=1e-3)
     assert figures["vcm_hold_step_mv"] == pytest.approx(-2.0, rel=1e-3)
+    assert figures["vcm_hold_glitch_mv"] == pytest.approx(-2.0, rel=1e-3)
     assert figures["residual_mv"] == pytest.approx(2.0, rel=1e-2)
     assert figures["cancel_us"] == pytest.approx(3.5 * math.log(102 / 7), rel=1e-2)
     assert figures["idd_hold_ma"] == pytest.approx(0.6, rel=1e-3)
@@ -357,3 +358,12 @@ def test_noise_missing_or_garbled_fails(tmp_path):
     (tmp_path / "noise_parts.txt").write_text(text.replace("inoise_spectrum", "noise_spectrum"))
     with pytest.raises(measure.MeasureError):
         measure.noise(str(tmp_path))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_vcm_glitch_takes_the_largest_excursion_of_either_sign(sign):
+    t = np.linspace(0, 20e-6, 20001)
+    vcm = 0.5 + np.where((t > 5e-6) & (t < 5.2e-6), sign * 0.1, 0.0) \
+        + np.where((t > 6e-6) & (t < 7e-6), -sign * 0.03, 0.0)
+    assert measure.vcm_glitch(t, vcm, 5e-6) == pytest.approx(sign * 0.1)
+    assert measure.vcm_step(t, vcm, 5e-6) == pytest.approx(0.0, abs=1e-9)
