@@ -125,7 +125,7 @@ Integrator loads in triode and its leakage into VCM
 VCM dipped at every hold entry
    With the DC step gone, the channel testbench still showed vcm falling by 190 mV at tt_1v20_27 and 230 mV at
    ss_1v08_m40 (to 0.07 V) within 20 ns of int_en falling, and recovering in about 0.5 us (``signoff run`` at commit
-   0567be4, the channel.dat of each corner). Powering down pulled the integrator's first-stage outputs low, which
+   aea3676, the channel.dat of each corner). Powering down pulled the integrator's first-stage outputs low, which
    kicked both op-amp outputs about 0.37 V down through the Miller capacitors, and the ties then pulled vcm after
    them. The footers already turn the output devices off, so those pull-downs were removed. A scratch transient of
    the core at ss_1v08_m40 then gave a dip of 1.2 mV, and the channel testbench prints the largest excursion in the
