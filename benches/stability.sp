@@ -46,7 +46,7 @@ ibin 0 dm_intn dc 0 ac 0 180
 * T = Z_dead / Z - 1. Z is the common-mode impedance at the loop's output pins, and Z_dead the same with 1 F on the
 * nodes through which the cell's CMFB acts (reached by their flattened names), which kills the loop in AC and leaves
 * the operating point alone. Shorting the port opens the loop, so the formula needs no second return ratio. The TIA's
-* CMFB acts through its load mirror (ncm) and through the injection pair's tail (sb), so both are held at once.
+* CMFB acts only through the gate line of its output-stage loads (pcm), which also carries the replica bias.
 xsl_cm cm_inp cm_inn cm_outp cm_outn cm_ibias vdd source_load
 xcm cm_inp cm_inn cm_outp cm_outn cm_outp cm_outn cm_intp cm_intn cm_intp cm_intn cm_ibias vdd 0 vdd 0 0 cm_hi cm_lo
 + cm_hp cm_hn vdd 0 keihold_core
@@ -56,8 +56,7 @@ iicp 0 cm_intp dc 0 ac 0
 iicn 0 cm_intn dc 0 ac 0
 igcp 0 cm_inn dc 0 ac 0
 igcn 0 cm_inp dc 0 ac 0
-cktia xcm.xtia.ncm 0 1e-18
-cktib xcm.xtia.sb 0 1e-18
+cktia xcm.xtia.pcm 0 1e-18
 ckint xcm.xint.ncm 0 1e-18
 ckgm xcm.xgm.ncm 0 1e-18
 
@@ -117,10 +116,8 @@ alter @itcp[acmag] = 1
 alter @itcn[acmag] = 1
 ac dec 40 10 1g
 alter cktia = 1
-alter cktib = 1
 ac dec 40 10 1g
 alter cktia = 1e-18
-alter cktib = 1e-18
 alter @itcp[acmag] = 0
 alter @itcn[acmag] = 0
 
@@ -234,10 +231,7 @@ if open_error > 1e-3
   let pm_int_deg = 0
 end
 * A kill capacitor on a node that the netlist does not have would make a floating node of its own and kill nothing.
-let kill_low = op1.v(xcm.xtia.ncm)
-if op1.v(xcm.xtia.sb) < kill_low
-  let kill_low = op1.v(xcm.xtia.sb)
-end
+let kill_low = op1.v(xcm.xtia.pcm)
 if op1.v(xcm.xint.ncm) < kill_low
   let kill_low = op1.v(xcm.xint.ncm)
 end

@@ -334,11 +334,11 @@ def trunks():
 # Bottom to top: NMOS on the substrate tie, PMOS on vdd, the input pair on its tail well with the small wells of
 # the CMFB beside it, then resistors and capacitors. Devices of a side pair sit at mirrored places in each row.
 ROWS = [
-    ("nmos", [("vss", ["xm5", "xm3s", "xm3f", "xm14", "xm4f", "xm4s", "xm6"])]),
-    ("pmos", [("vdd", ["xm7", "xm9", "xmb", "xmt", "xm10", "xm8"])]),
-    ("pmos", [("tail", [("xm1", "xm2")]), ("sa", ["xm11"]), ("sb", ["xm12", "xm13"])]),
-    ("rppd", ["xrzp", "xrzn", "xrsp", "xrsn", "xrdeg", "xrs"]),
-    ("cmim", ["xccp1", "xccp2", "xccn1", "xccn2", "xcsp", "xcsn", "xcs"]),
+    ("nmos", [("vss", ["xm5", "xm3", "xmxp", "xmn1", "xmn3", "xm5r", "xm5q", "xmn2", "xmxn", "xm4", "xm6"])]),
+    ("pmos", [("vdd", ["xm7", "xmip", "xm9", "xmb", "xmt", "xmpb", "xmpd", "xmin", "xm8"])]),
+    ("pmos", [("tail", [("xm1", "xm2")]), ("sa", ["xm11", "xm12"])]),
+    ("rppd", ["xrzp", "xrzn", "xrsp", "xrsn", "xrcp", "xrcn"]),
+    ("cmim", ["xccp1", "xccp2", "xccp3", "xccn1", "xccn2", "xccn3", "xcsp", "xcsn", "xcbp", "xcbn"]),
 ]
 
 
