@@ -159,3 +159,31 @@ from the review of the revised plan. Severity is the reviewers'. "Pending" means
        ``.ci/run`` depend on it. The layout fault's build step is ``make gds`` alone, so LVS judges the faulty GDS.
        The model and logic parts of this case come with the model and the sequencer testbenches.
      - CI from a clean clone. The ``tia_pair_gate_to_other_input`` fault of ``signoff/tia_opamp.toml``.
+   * - D15, D24
+     - medium, high
+     - gm was 56% of the input noise power at ff_1v32_85 (2.14 of 2.86 pA/rtHz), leaving 4.5% against the limit
+       before extraction, and a gm budget of 1.5 pA/rtHz would sit at its thermal floor.
+     - The budget is gm at most 1.9, TIA op-amp at most 0.9 and a total of at most 2.7 pA/rtHz. The gm has one
+       shared tail and a 64/0.3 um pair on 20 pF of C_H. The TIA op-amp's pair is 400/1.2 um on a 200 uA tail. The
+       noise testbench sums ngspice's device contributions by block and prints gm_pa, tia_pa, rf_pa and rest_pa
+       beside in_pa.
+     - ``noise_budget_total``, ``noise_budget_gm`` and ``noise_budget_tia`` rows of the project and ``input_noise``,
+       on the extracted op-amp, and ``make corners``. Tests of the block sums in ``tests/test_measure.py``.
+   * - D17, D23
+     - medium, high
+     - The TIA op-amp had 45 dB of differential gain in the channel, so the loop gain at 100 kHz with the 500 Ohm
+       source was about 24 dB.
+     - The first stage sets its own common mode through 1.6 MOhm to its load gates, with a small cross-coupled pair
+       for about 4 dB, and its loads are 3 um long. The CMFB acts on the output stage's PMOS loads. The stability
+       testbench prints a_tia_dc_db and a_tia_100k_db (the op-amp's gain with its real load, T times the network's
+       transfer) and t_tia_100k_db. The gain is still short of 60 dB at DC, and the loop gain at ss_1v08_m40 is just
+       short of 30 dB; both stand in ``signoff/pending`` with their figures and attempts.
+     - ``tia_gain_dc`` and ``tia_loop_gain`` rows of the project, on the extracted op-amp.
+   * - D18
+     - medium
+     - The TIA common-mode margin was measured by killing only the mirror node ncm, while the injection through M12
+       and M13 stayed live. With both paths held the first cell had 41.5 deg on the schematic and 22 deg extracted.
+     - The op-amp's CMFB now acts only through the gate line of the output-stage loads (pcm), and the stability
+       testbench holds that node with 1 F. It also fails every CM margin when a kill node sits below 50 mV, since a
+       capacitor on a node that the netlist lacks would kill nothing.
+     - ``stability_tia_cm`` row, on the extracted op-amp at the three corners, and ``make corners``.
