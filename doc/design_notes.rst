@@ -145,3 +145,19 @@ Layout rules met on the first drawing
    device's drain and gate land on the same track, and with the gate contact 0.62 um beyond the last gate the two
    via pads left a 0.14 um Metal1 notch, so the contact now sits 0.8 um out. Series rppd bars of a third of 113 um
    were off the 5 nm grid, so bar lengths are rounded to 10 nm, which LVS's 1% tolerance absorbs.
+
+TIA common-mode loop with every CMFB path broken
+   With both the load mirror (ncm) and the injection tail (sb) held, the first TIA op-amp had 41.5 deg of common-mode
+   margin on the schematic and 22 deg extracted at tt_1v20_27 (stability testbench, ``signoff run`` at commit
+   aea3676). Its open CM loop ran through two stages, and the tail's output conductance added a right-half-plane pole
+   through Cf and the input common mode. The first stage now sets its own common mode, with its load gates at the
+   average of x1p and x1n through 1.6 MOhm, bypassed by MIM plates because the sense corner otherwise peaked the
+   loop near 2.5 MHz. The output CMFB acts only on the PMOS loads through pcm, fed by replicas of the output device,
+   so its currents track the output stage. The margin is 56 to 63 deg at the three corners on the extracted op-amp
+   (``signoff run`` at commit ed77238).
+
+TIA op-amp gain short of its budget
+   The kit's NMOS loads reach gm/gds of only 25 to 45 at any length from 2 to 8 um, and cascoded loads do not fit
+   under the NMOS output stage at ff_1v32_85, where x1 sits at 0.30 V. Loads of 3 um, a cross-coupled pair that
+   cancels about 40% of the first stage's output conductance, and a longer pair gave 51.1 to 53.4 dB at DC and
+   29.1 to 32.5 dB of loop gain at 100 kHz (the same run, extracted). Both rows stay open.
