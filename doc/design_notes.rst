@@ -161,3 +161,13 @@ TIA op-amp gain short of its budget
    under the NMOS output stage at ff_1v32_85, where x1 sits at 0.30 V. Loads of 3 um, a cross-coupled pair that
    cancels about 40% of the first stage's output conductance, and a longer pair gave 51.1 to 53.4 dB at DC and
    29.1 to 32.5 dB of loop gain at 100 kHz (the same run, extracted). Both rows stay open.
+
+Extracted op-amp slowed every transient tenfold
+   With the TIA op-amp's Magic extraction in place of its schematic, one channel run at tt_1v20_27 took 211 s
+   against 18 s, and the whole ``signoff run`` 65 minutes on 8 cores. The 1,728 extracted capacitors, 1,369 of them
+   between nets, are the cause: on the same deck shortened to 20 us, SPARSE 1.3 took 55 s with them, 10 s without
+   them and 54 s with the 174 rppd bars replaced by ideal resistors. The transient and AC testbenches now select
+   KLU, which took 14 s on that deck with every capacitor kept. The channel, flag and startup figures at
+   tt_1v20_27 agree with SPARSE's to five digits (``signoff sim`` of each). The noise testbench keeps SPARSE,
+   because KLU breaks ``.noise``. The stability testbench at ss_1v08_85, which had hung with the extracted
+   op-amp, finishes in 64 s.
