@@ -152,6 +152,7 @@ def statistics(values):
 
 
 def mismatch(jobs):
+    import matplotlib  # noqa: F401  (the histogram needs it; fail before the hour of simulation, not after)
     started = time.monotonic()
     plan = [(corner, count, os.path.join("build", "sweeps", "mismatch", corner)) for corner, count in MISMATCH]
     results = [simulate(["signoff", "sim", CONFIG, "channel", "flag", "--corner", corner, "--samples", str(count),
