@@ -39,14 +39,14 @@ flag to settle before busy falls.
 
 ## Results
 
-The figures below come from one `signoff run signoff/keihold.toml -j 8` at commit ed77238 (the TIA op-amp of that
-commit), with the TIA op-amp as Magic extracts it from its drawn layout and every other block as its schematic
-with estimated wire loads. Worst is over tt_1v20_27, ss_1v08_m40 and ff_1v32_85, with 8 fixed-seed mismatch
-samples a corner where the row has samples. That run ended SIGNOFF FAIL against the open-items list of the commit
-before it. The only rows that failed were the two TIA op-amp gain rows and the rows of parts not built yet. Both gain
-rows now stand in `signoff/pending`, so the same figures would end SIGNOFF OPEN. The planted integrator fault was
-caught. `signoff run signoff/tia_opamp.toml` ended SIGNOFF PASS, with DRC, LVS, the cell's own row and the planted
-layout fault caught. It gave the drawn op-amp an area of 45136 um2.
+The figures below come from the `signoff run signoff/keihold.toml` that `.ci/run` made in a clean clone at commit
+6203c43, with the TIA op-amp as Magic extracts it from its drawn layout and every other block as its schematic with
+estimated wire loads. The circuit has not changed since. Worst is over tt_1v20_27, ss_1v08_m40 and ff_1v32_85, with
+8 fixed-seed mismatch samples a corner where the row has samples. That run ended SIGNOFF OPEN: everything that failed
+is on the open-items list (the two TIA op-amp gain rows and the parts not built yet). The planted integrator fault
+was caught. In the same CI run, `signoff run signoff/tia_opamp.toml` ended SIGNOFF PASS, with DRC, LVS, the cell's
+own row and the planted layout fault caught; it gave the drawn op-amp an area of 45136 um2
+(its picture is in `doc/`).
 
 | Row | Limit | Worst | At |
 |---|---|---|---|
@@ -68,9 +68,14 @@ layout fault caught. It gave the drawn op-amp an area of 45136 um2.
 | TIA op-amp gain at DC in the circuit | at least 60 dB | 51.1 dB, unmet | ss_1v08_m40 |
 | TIA loop gain at 100 kHz | at least 30 dB | 29.1 dB, unmet | ss_1v08_m40 |
 
-That run took 65 min of wall time on 8 cores, shared part of the time with other simulations. The extracted op-amp
-makes the flag and channel transients several times slower than on the schematic. `make corners` and
-`make mismatch` have not been run on this circuit yet (see `signoff/pending`).
+The two TIA gain rows are unmet after three recorded attempts, each written up in `doc/attempts/` and named by the
+row's `out_of_reach`, and they stay open.
+
+Timings on this machine's 8 cores: `.ci/run` in a clean clone took 14.7 min in all, of which the spec rows of
+`signoff/keihold.toml` took 12.1 min and its planted fault 2.1 min. `make corners` took 5.5 min with 8 runs at once
+(every row met at the six crossing corners, the stretch bandwidth aside; see Crossing corners), and `make mismatch`
+53.7 min (every one of the 128 samples met its residual and flag rows, worst 3.13 mV; see Mismatch, with its
+histogram). Both sweeps ran at commit a3cbd89, on the circuit above.
 
 ## Files
 
