@@ -40,10 +40,6 @@ xdut inp inn outp outn ibias clk rst_n start tm flag busy vdd 0 keihold
 * switches, they stall the operating point.
 .ic v(xdut.hp)=0.3 v(xdut.hn)=0.3
 
-* SOLVER
-* KLU: the extracted TIA op-amp's coupling capacitors make SPARSE 1.3 about four times slower here.
-.option klu
-
 .control
 tran 10n 250u 0 50n
 let vd = v(outp) - v(outn)

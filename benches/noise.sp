@@ -36,6 +36,10 @@ vtien tien 0 0
 xcore inp inn outp outn outp outn intp intn intp intn ibias int_en int_rst loop cmp_en strobe hi lo hp hn vdd 0
 + keihold_core
 
+* SOLVER
+* SPARSE 1.3, not the configuration's KLU, which breaks .noise. The last .option line wins.
+.option sparse
+
 .control
 * LOOP CLOSED
 * Should this point fail to converge, ngspice falls back to a transient op. It is given 100 us, many loop time

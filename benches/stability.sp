@@ -76,10 +76,6 @@ cdcn dc_injn dc_hn 1
 vdcp dc_injp 0 dc 0 ac 0
 vdcn dc_injn 0 dc 0 ac 0 180
 
-* SOLVER
-* KLU: the extracted TIA op-amp's coupling capacitors make SPARSE 1.3 about four times slower here.
-.option klu
-
 .control
 * OPERATING POINT
 * The open core and the inductor-closed core must sit where the real loop-closed core sits, within 1 mV.

@@ -29,10 +29,6 @@ vstrobe strobe 0 0
 xcore inp inn outp outn outp outn intp intn intp intn ibias int_en int_rst loop cmp_en strobe hi lo hp hn vdd 0
 + keihold_core
 
-* SOLVER
-* KLU: the extracted TIA op-amp's coupling capacitors make SPARSE 1.3 about four times slower here.
-.option klu
-
 .control
 tran 10n 40u 0 20n
 let vcmo = (v(outp) + v(outn)) / 2

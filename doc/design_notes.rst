@@ -59,7 +59,7 @@ Flag measurement could read the next run's strobe
    falls, and fails the run otherwise. A test with a missing strobe covers it.
 
 Operating point failed at ss_1v08_m40
-   Every testbench at ss_1v08_m40 needed ngspice's transient fallback for its operating point, and the stability
+   In ``signoff sim`` runs on the schematic before commit d1232e9, every testbench at ss_1v08_m40 needed ngspice's transient fallback for its operating point, and the stability
    testbench, whose 1 F and 1 GH probes hold nodes still in a transient, read 0 degrees for all loops. Removing
    one block at a time showed the cause in the window comparator. While it is off, the source of its bias diode
    floated between the open enable switch and the diode. A keeper PMOS now holds that node at vdd while the
@@ -84,17 +84,17 @@ Transconductor CMFB had less than unity loop gain
    outputs. A sense pair feeding a diode mirror gave a loop gain of -6 dB at every frequency, so the CMFB held
    nothing and the stability row read 0 degrees with no crossing. The sense pair now works into a mirror load at
    the sink gates, with 5 pF there for the dominant pole. The loop crosses near 0.5 MHz with 88, 83 and 92 degrees
-   at tt_1v20_27, ss_1v08_m40 and ff_1v32_85 (the same run).
+   at tt_1v20_27, ss_1v08_m40 and ff_1v32_85 (the ``signoff run`` at commit 8665b60, schematic).
 
 Held gm gates moved at ff_1v32_85
    The AC and noise testbenches at ff_1v32_85 refused their figures, because the held gates moved 1.04 mV from the
    loop point against their 1 mV check. Gate tunnelling of the 30/1 um input pair at 85 C was the largest leak on
    C_H. A 24/0.3 um pair has a quarter of the gate area, and the degeneration resistor went from 10 to 18.4 um to
    keep Gm near 100 uS. The held gates then moved 0.38 mV, and the hold drift at ff_1v32_85 fell from 0.90 mV to
-   0.27 mV (the same run). The smaller pair has more flicker noise. A 12/0.5 um pair, tried first, met the leakage budget
+   0.27 mV (the ``signoff run`` at commit 8665b60, schematic). The smaller pair has more flicker noise. A 12/0.5 um pair, tried first in a ``signoff sim`` of the noise testbench (schematic), met the leakage budget
    but raised the input noise at ff_1v32_85 to 3.2 pA/rtHz. The held pair is unbalanced, so noise common to both
    tails also reaches the output. With the 24/0.3 um pair, 2 um tail mirrors and a 200 kOhm and 10 pF filter on
-   the tail bias, the input noise at ff_1v32_85 is 2.86 pA/rtHz (the same run), where the first cell gave
+   the tail bias, the input noise at ff_1v32_85 is 2.86 pA/rtHz (the ``signoff run`` at commit 8665b60, schematic), where the first cell gave
    2.95 pA/rtHz.
 
 Transconductor noise above its budget
@@ -111,14 +111,14 @@ Transconductor CMFB tails in triode at ff_1v32_85
    With the sense pair's bulk at vdd and VCM at 0.69 V, body effect left the 5 uA CMFB tails 11 to 26 mV in
    triode. The sense and reference devices now sit in wells at their sources, and the tails are 8/2 um. The output
    sinks went from 4/4 to 7/4 um, because at ss, 1.08 V and 85 C VCM is only 0.33 V. Operating points of the
-   headroom testbench's states in scratch decks at the nine corners (schematic) gave every gm device at least
+   headroom testbench's states in scratch decks at the nine corners (schematic, before commit aea3676) gave every gm device at least
    54 mV.
 
 Integrator loads in triode and its leakage into VCM
    At ff_1v32_85 the integrator's first-stage loads had Vds 0.211 V against Vdsat 0.242 V. They are now 16/4 um,
    and the output devices 16.8/0.35 um, whose higher threshold lifts x1p. In hold the off output NMOS leaked 336 nA
    each into vcm through the tie switches, so vcm stepped about 18 mV at every wake and hold entry (the channel
-   testbench at ff_1v32_85 printed vcm_wake_step_mv = 18.3 and vcm_hold_step_mv = -17.2, schematic). An enable
+   testbench at ff_1v32_85 printed vcm_wake_step_mv = 18.3 and vcm_hold_step_mv = -17.2, schematic, ``signoff sim`` before commit aea3676). An enable
    footer under each output NMOS cuts that to about 1 nA. The CMFB error pair sits in its own well so that its
    tail keeps 50 mV at ff, and its reference device is 5% wider to centre the output common mode.
 
@@ -134,7 +134,7 @@ VCM dipped at every hold entry
 
 Integrator gain boost not taken
    Once its loads left triode the integrator gave about 55 dB (stability testbench, a_int_dc_db, at tt_1v20_27 and
-   ff_1v32_85, schematic integrator). A cross-coupled NMOS pair built from ten 1/0.35 um devices in series per side
+   ff_1v32_85, schematic integrator, ``signoff sim`` before commit e3fd40f). A cross-coupled NMOS pair built from ten 1/0.35 um devices in series per side
    raised it above 60 dB in a trial, but the lower devices of each stack run in triode by design and the pair sits
    close to latching. At 55 dB the integrator's finite gain leaves about 0.2 mV of residual with the 10 mV source and
    0.4 mV at the full range, against a 5 mV limit, so we kept the simpler cell.
@@ -160,17 +160,18 @@ TIA op-amp gain short of its budget
    The kit's NMOS loads reach gm/gds of only 25 to 45 at any length from 2 to 8 um, and cascoded loads do not fit
    under the NMOS output stage at ff_1v32_85, where x1 sits at 0.30 V. Loads of 3 um, a cross-coupled pair that
    cancels about 40% of the first stage's output conductance, and a longer pair gave 51.1 to 53.4 dB at DC and
-   29.1 to 32.5 dB of loop gain at 100 kHz (the same run, extracted). Both rows stay open.
+   29.1 to 32.5 dB of loop gain at 100 kHz (the ``signoff run`` at commit ed77238, extracted op-amp). Both rows stay open.
 
 Extracted op-amp slowed every transient tenfold
    With the TIA op-amp's Magic extraction in place of its schematic, one channel run at tt_1v20_27 took 211 s
-   against 18 s, and the whole ``signoff run`` 65 minutes on 8 cores. The 1,728 extracted capacitors, 1,369 of them
-   between nets, are the cause: on the same deck shortened to 20 us, SPARSE 1.3 took 55 s with them, 10 s without
-   them and 54 s with the 174 rppd bars replaced by ideal resistors. The transient and AC testbenches now select
-   KLU, which took 14 s on that deck with every capacitor kept. The channel, flag and startup figures at
-   tt_1v20_27 agree with SPARSE's to five digits (``signoff sim`` of each). The noise testbench keeps SPARSE,
-   because KLU breaks ``.noise``. The stability testbench at ss_1v08_85, which had hung with the extracted
-   op-amp, finishes in 64 s.
+   against 18 s (``signoff sim`` of the channel testbench at commit dacd39e, extracted op-amp and ``--schematic``),
+   and the whole ``signoff run`` 65 minutes on 8 cores. The 1,728 extracted capacitors, 1,369 of them between nets,
+   are the cause. The channel run's own deck, shortened to 20 us and run by hand in ngspice, took 55 s under SPARSE
+   1.3 with them, 10 s without them, 54 s with the 174 rppd bars made ideal resistors, and 14 s under KLU with every
+   capacitor kept. The configuration's simulator options now select KLU. The channel, flag and startup figures at
+   tt_1v20_27 agree with SPARSE's to five digits (``signoff sim`` of each, at commit a95e85b). The noise testbench
+   selects SPARSE again, because KLU breaks ``.noise``. The stability testbench at ss_1v08_85, which had hung with
+   the extracted op-amp, finishes in 64 s.
 
 Mismatch sweep on the final circuit
    ``make mismatch`` at commit a3cbd89 (extracted TIA op-amp, 64 samples at tt_1v20_27 and 32 at ss_1v08_m40 and
@@ -181,3 +182,8 @@ Mismatch sweep on the final circuit
    cancel the integrator's own input offset, which is the likely source; that was not confirmed by a run of the
    integrator alone. The histogram was drawn by the sweep script's own plotting function from that run's folders,
    after the first call stopped at a missing matplotlib; the script now imports it before simulating.
+
+Attempt records given as words
+   The first ``out_of_reach`` lists of the two TIA gain rows held sentences. The ``signoff run`` of ``.ci/run`` at
+   commit 6203c43 reported each as an error ("there is no file"), since the key names files. Each attempt now has its
+   own record under ``doc/attempts``, and ``signoff run --only spec`` reports both rows as recorded out of reach.

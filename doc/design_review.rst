@@ -187,4 +187,5 @@ from the review of the revised plan. Severity is the reviewers'. "Pending" means
        testbench holds that node with 1 F. It also fails every CM margin when a kill node sits below 50 mV, since a
        capacitor on a node that the netlist lacks would kill nothing.
      - ``stability_tia_cm`` row, on the extracted op-amp at the three corners. ``make corners`` does not run the
-       stability testbench; one ``signoff sim`` of it at the crossing corner ss_1v08_85 gave 65.5 deg.
+       stability testbench; one ``signoff sim`` of it at the crossing corner ss_1v08_85
+       (commit a95e85b, extracted op-amp) gave 65.5 deg.
