@@ -40,7 +40,7 @@ flag to settle before busy falls.
 ## Results
 
 The figures below come from the `signoff run signoff/keihold.toml` that `.ci/run` made in a clean clone at commit
-c6a071d, with the TIA op-amp as Magic extracts it from its drawn layout and every other block as its schematic with
+ce75e31, with the TIA op-amp as Magic extracts it from its drawn layout and every other block as its schematic with
 estimated wire loads. Worst is over tt_1v20_27, ss_1v08_m40 and ff_1v32_85, with
 8 fixed-seed mismatch samples a corner where the row has samples. That run ended SIGNOFF OPEN: everything that failed
 is on the open-items list (the two TIA op-amp gain rows and the parts not built yet). The planted integrator fault
@@ -71,8 +71,8 @@ own row and the planted layout fault caught; it gave the drawn op-amp an area of
 The two TIA gain rows are unmet after three recorded attempts, each written up in `doc/attempts/` and named by the
 row's `out_of_reach`, and they stay open.
 
-Timings on this machine's 8 cores: `.ci/run` in a clean clone took 16.9 min in all, of which the spec rows of
-`signoff/keihold.toml` took 14.3 min and its planted fault 2.1 min. `make corners` took 5.5 min with 8 runs at once
+Timings on this machine's 8 cores: `.ci/run` in a clean clone took 14.2 min in all, of which the spec rows of
+`signoff/keihold.toml` took 12.0 min and its planted fault 1.8 min. `make corners` took 5.5 min with 8 runs at once
 (every row met at the six crossing corners, the stretch bandwidth aside; see Crossing corners), and `make mismatch`
 53.7 min (every one of the 128 samples met its residual and flag rows, worst 3.13 mV; see Mismatch, with its
 histogram). Both sweeps ran at commit a3cbd89, on the circuit above.
