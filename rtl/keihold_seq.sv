@@ -53,67 +53,86 @@ module keihold_seq (
 
   wire start_rise = start_sync[1] & ~start_seen;
 
-  // STATE MACHINE
+  // NEXT STATE
   // A start while busy restarts from WAKE, because the local oscillator has changed again.
+  state_t     state_next;
+  logic [6:0] count_next;
+
+  always_comb begin
+    state_next = state;
+    count_next = count;
+    if (start_rise) begin
+      state_next = WAKE;
+      count_next = 7'(WAKE_CYCLES - 1);
+    end else begin
+      case (state)
+        IDLE: ;
+        WAKE:
+          if (count == 0) begin
+            state_next = LOOP;
+            count_next = 7'(LOOP_CYCLES - 1);
+          end else
+            count_next = count - 1'b1;
+        LOOP:
+          if (count == 0) begin
+            state_next = RELEASE;
+            count_next = 7'(RELEASE_CYCLES - 1);
+          end else
+            count_next = count - 1'b1;
+        RELEASE:
+          if (count != 0)
+            count_next = count - 1'b1;
+          else if (test_run) begin
+            state_next = TEST;
+            count_next = 7'(TEST_CYCLES - 1);
+          end else
+            state_next = DONE;
+        TEST:
+          if (count == 0)
+            state_next = STROBE;
+          else
+            count_next = count - 1'b1;
+        STROBE:
+          state_next = DONE;
+        DONE:
+          state_next = IDLE;
+        default:
+          state_next = IDLE;
+      endcase
+    end
+  end
+
+  // STATE AND OUTPUT REGISTERS
+  // Every output is a flop loaded with the decode of the next state, so it changes with the state and cannot
+  // glitch: a decode of the binary state itself can pass through LOOP (010) on RELEASE (011) to TEST (100) or
+  // DONE (110) and close the sample switch for a moment.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state    <= IDLE;
       count    <= '0;
       test_run <= 1'b0;
       flag     <= 1'b0;
-    end else if (start_rise) begin
-      state    <= WAKE;
-      count    <= 7'(WAKE_CYCLES - 1);
-      test_run <= tm_sync[1];
-      flag     <= 1'b0;
+      int_en   <= 1'b0;
+      int_rst  <= 1'b0;
+      loop     <= 1'b0;
+      cmp_en   <= 1'b0;
+      strobe   <= 1'b0;
+      busy     <= 1'b0;
     end else begin
-      case (state)
-        IDLE: ;
-        WAKE:
-          if (count == 0) begin
-            state <= LOOP;
-            count <= 7'(LOOP_CYCLES - 1);
-          end else
-            count <= count - 1'b1;
-        LOOP:
-          if (count == 0) begin
-            state <= RELEASE;
-            count <= 7'(RELEASE_CYCLES - 1);
-          end else
-            count <= count - 1'b1;
-        RELEASE:
-          if (count != 0)
-            count <= count - 1'b1;
-          else if (test_run) begin
-            state <= TEST;
-            count <= 7'(TEST_CYCLES - 1);
-          end else
-            state <= DONE;
-        TEST:
-          if (count == 0)
-            state <= STROBE;
-          else
-            count <= count - 1'b1;
-        STROBE: begin
-          state <= DONE;
-          flag  <= ~hi & ~lo;
-        end
-        DONE:
-          state <= IDLE;
-        default:
-          state <= IDLE;
-      endcase
+      state    <= state_next;
+      count    <= count_next;
+      int_en   <= (state_next == WAKE) | (state_next == LOOP) | (state_next == RELEASE);
+      int_rst  <= (state_next == WAKE);
+      loop     <= (state_next == LOOP);
+      cmp_en   <= (state_next == TEST) | (state_next == STROBE);
+      strobe   <= (state_next == STROBE);
+      busy     <= (state_next != IDLE);
+      if (start_rise) begin
+        test_run <= tm_sync[1];
+        flag     <= 1'b0;
+      end else if (state == STROBE)
+        flag     <= ~hi & ~lo;
     end
-  end
-
-  // OUTPUT DECODE
-  always_comb begin
-    int_en  = (state == WAKE) | (state == LOOP) | (state == RELEASE);
-    int_rst = (state == WAKE);
-    loop    = (state == LOOP);
-    cmp_en  = (state == TEST) | (state == STROBE);
-    strobe  = (state == STROBE);
-    busy    = (state != IDLE);
   end
 
 endmodule
