@@ -78,6 +78,13 @@ let zn_db = db(v(outp) - v(outn))
 ac dec 100 10k 100meg
 let zt = db(v(outp) - v(outn))
 let freq = real(frequency)
+
+* CURVE FOR THE DATASHEET
+* zt over the test current, zin over the current that enters inp through the 500 Ohm
+let zin = db((v(outp) - v(outn)) / (1 + (v(srcp) - v(inp)) / 500))
+set wr_singlescale
+set wr_vecnames
+wrdata ac.dat zt zin
 let edge = {$pointplot}.zn_db - 3
 let bw_mhz = 0
 let k = 1

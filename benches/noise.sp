@@ -95,5 +95,14 @@ if held_error_mv gt 1
 end
 print vhold_mv itail_ua held_error_mv vout_mv
 print in_pa
+
+* CURVE FOR THE DATASHEET
+* the spectrum is the plot before the integrated one
+noise v(outp,outn) iin dec 10 10k 100meg
+setplot previous
+let in_curve = 1e12 * inoise_spectrum
+set wr_singlescale
+set wr_vecnames
+wrdata noise.dat in_curve
 .endc
 .end
