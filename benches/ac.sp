@@ -58,6 +58,8 @@ op
 set heldplot = $curplot
 let vhold_mv = 1e3 * (v(hp) - v(hn))
 let vout_mv = 1e3 * (v(outp) - v(outn))
+let vcm_out_mv = 500 * (v(outp) + v(outn))
+let vcm_in_mv = 500 * (v(inp) + v(inn))
 * both split tails of the gm, read from the PSP instances inside the kit's subcircuits
 let itail_ua = 1e6 * (abs(@n.xcore.xgm.xmta.nsg13_lv_pmos[ids]) + abs(@n.xcore.xgm.xmtb.nsg13_lv_pmos[ids]))
 let held_error_mv = 1e3 * max(abs(v(hp) - {$loopplot}.hp_loop), abs(v(hn) - {$loopplot}.hn_loop))
@@ -105,6 +107,8 @@ let vhold_mv = {$heldplot}.vhold_mv
 let itail_ua = {$heldplot}.itail_ua
 let held_error_mv = {$heldplot}.held_error_mv
 let vout_mv = {$heldplot}.vout_mv
+let vcm_out_mv = {$heldplot}.vcm_out_mv
+let vcm_in_mv = {$heldplot}.vcm_in_mv
 let unsettled_mv = {$loopplot}.unsettled_mv
 if unsettled_mv gt 0.1
   echo loop point not settled so zt_db and bw_mhz are forced to 0
@@ -116,7 +120,7 @@ if held_error_mv gt 1
   let zt_db = 0
   let bw_mhz = 0
 end
-print vhold_mv itail_ua held_error_mv vout_mv
+print vhold_mv itail_ua held_error_mv vout_mv vcm_out_mv vcm_in_mv
 print zt_db bw_mhz
 .endc
 .end
