@@ -65,8 +65,13 @@ corners: $(COSIM) $(GDS)
 mismatch: $(COSIM) $(GDS)
 	$(PYTHON) scripts/sweeps.py mismatch -j $(JOBS)
 
+# DATASHEET
+# from the last whole signoff run of signoff/keihold.toml in build/signoff/keihold
+datasheet:
+	$(PYTHON) scripts/datasheet.py
+
 # PARTS NOT BUILT YET
-model datasheet:
+model:
 	@echo "make $@: not built yet. The $@ is on the open-items list in signoff/pending."; exit 1
 
 clean:
