@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 GDS := build/gds/tia_opamp.gds
 JOBS ?= 8
 
-.PHONY: all rtl gds sim tester test pytest signoff pending corners mismatch layout model datasheet clean
+.PHONY: all rtl gds sim tester flow test pytest signoff pending corners mismatch layout model datasheet clean
 
 all: rtl gds
 
@@ -41,6 +41,10 @@ sim: $(COSIM) $(GDS)
 
 tester: $(COSIM) $(GDS)
 	@$(PYTHON) scripts/keihold_sim.py tester --corner='$(CORNER)' --tm='$(TM)' --offset='$(OFFSET)'
+
+# SEQUENCER THROUGH THE OPENROAD FLOW
+flow:
+	signoff sim $(CONFIG) flow --samples 0 --out build/flow_run
 
 # SIGN-OFF AND TESTS
 test: $(COSIM) $(GDS) pytest signoff pending

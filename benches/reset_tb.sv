@@ -1,6 +1,6 @@
+// Reset test of the sequencer, for its RTL or its gate netlist.
 `timescale 1ns / 1ps
 
-// Reset test of the sequencer, for its RTL or its gate netlist.
 module reset_tb;
 
   localparam real HALF_PERIOD_NS = 250.0;
