@@ -1,0 +1,74 @@
+// Behavioural model of the keihold channel, its parameters fitted from the leaf cells.
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module keihold_va(inp, inn, outp, outn, ibias, loop, vdd, vss);
+    inout inp, inn, outp, outn, ibias, loop, vdd, vss;
+    electrical inp, inn, outp, outn, ibias, loop, vdd, vss;
+    electrical x1, x2, intd, intp, intn, hp, hn;
+
+    // TIA
+    parameter real a0 = 450 from (0:inf);           // op-amp differential gain at DC, loaded as in the channel
+    parameter real f_p = 250e3 from (0:inf);        // its dominant pole
+    parameter real f_p2 = 20e6 from (0:inf);        // second pole, near the out-of-band tones
+    parameter real v_sat = 0.8 from (0:inf);        // differential output swing of the tanh
+    parameter real c_in = 1e-12 from [0:inf);       // differential input capacitance
+    parameter real r_f = 5e3 from (0:inf);
+    parameter real c_f = 12.5e-12 from [0:inf);
+    parameter real vcm = 0.5;
+    parameter real r_bias = 50e3 from (0:inf);      // ibias pin to vss
+
+    // INTEGRATOR
+    parameter real tau_int = 3.5e-6 from (0:inf);
+    parameter real a_int = 1e4 from (0:inf);
+
+    // SAMPLE AND HOLD
+    // Open, the switch still conducts g_on*exp(-vdd/(2*v_slope)), below 1e-17 S at 1.08 V. With g_off that leaks
+    // under 0.1 pA into C_H for a volt across, against the 100 pA that the 1 mV drift budget allows.
+    parameter real g_on = 1e-4 from (0:inf);
+    parameter real g_off = 1e-13 from (0:inf);
+    parameter real v_slope = 10e-3 from (0:inf);
+    parameter real c_h = 20e-12 from (0:inf);
+
+    // CORRECTION
+    parameter real gm = 92e-6 from (0:inf);
+    parameter real i_max = 18e-6 from (0:inf);          // range
+    parameter real n_gm = 5 from [1:inf);               // sharpness of the range limit
+
+    real vid, vod, g_sw, u_gm, i_corr;
+
+    analog begin
+        // op-amp: two poles, then the output stage's saturation
+        vid = V(inn, inp);
+        I(x1, vss) <+ V(x1, vss) - a0 * vid + ddt(V(x1, vss) / (`M_TWO_PI * f_p));
+        I(x2, vss) <+ V(x2, vss) - V(x1, vss) + ddt(V(x2, vss) / (`M_TWO_PI * f_p2));
+        vod = v_sat * tanh(V(x2, vss) / v_sat);
+        V(outp, vss) <+ vcm + 0.5 * vod;
+        V(outn, vss) <+ vcm - 0.5 * vod;
+        I(inn, inp) <+ ddt(c_in * V(inn, inp));
+
+        // feedback network
+        I(outp, inp) <+ V(outp, inp) / r_f + ddt(c_f * V(outp, inp));
+        I(outn, inn) <+ V(outn, inn) / r_f + ddt(c_f * V(outn, inn));
+
+        // integrator: tau_int * d(v_int)/dt = -v(outp, outn)
+        I(intd, vss) <+ ddt(tau_int * V(intd, vss)) + V(intd, vss) / a_int + V(outp, outn);
+        V(intp, vss) <+ vcm + 0.5 * V(intd, vss);
+        V(intn, vss) <+ vcm - 0.5 * V(intd, vss);
+
+        // sample switch and hold capacitors
+        g_sw = g_off + g_on * 0.5 * (1 + tanh((V(loop, vss) - 0.5 * V(vdd, vss)) / (2 * v_slope)));
+        I(intp, hp) <+ g_sw * V(intp, hp);
+        I(intn, hn) <+ g_sw * V(intn, hn);
+        I(hp, vss) <+ ddt(c_h * V(hp, vss));
+        I(hn, vss) <+ ddt(c_h * V(hn, vss));
+
+        // transconductor: a positive v(hp, hn) drives current into inn and out of inp
+        u_gm = gm * V(hp, hn) / i_max;
+        i_corr = i_max * u_gm / pow(1 + pow(abs(u_gm), n_gm), 1 / n_gm);
+        I(inp, inn) <+ i_corr;
+
+        I(ibias, vss) <+ V(ibias, vss) / r_bias;
+    end
+endmodule
