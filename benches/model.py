@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Transimpedance at 100 kHz of the fitted Verilog-A model against the transistor core, loop held."""
 
+import cmath
 import math
 import os
 import sys
@@ -10,8 +11,9 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 import keihold_fit  # noqa: E402
 from keihold_fit import FitError  # noqa: E402
 
-UNSETTLED_MV = 0.1   # differential current in R_int at the loop point, as an output voltage
-HELD_ERROR_MV = 1.0  # largest move of the held gates between the two operating points
+UNSETTLED_MV = 0.1     # differential current in R_int at the loop point, as an output voltage
+HELD_ERROR_MV = 1.0    # largest move of the held gates between the two operating points
+PHASE_LIMIT_DEG = 90   # beyond it the model's output has the wrong sign, and no dB error means anything
 
 # DECKS
 # Source, load and the two-step held state are those of the ac testbench.
@@ -116,6 +118,13 @@ def zt_error_db(model_db, transistor_db):
     return abs(model_db - transistor_db)
 
 
+def phase_error_deg(model, transistor):
+    """Phase of the model's complex transimpedance against the transistors', from -180 to 180 degrees."""
+    if model == 0 or transistor == 0:
+        raise FitError("transimpedance is zero")
+    return math.degrees(cmath.phase(model / transistor))
+
+
 def parameter_figures(params):
     """Fitted parameters under names of their own, in the units a designer reads them in."""
     scales = {"a0": ("a0_db", None), "f_p": ("f_p_khz", 1e-3), "f_p2": ("f_p2_mhz", 1e-6),
@@ -158,6 +167,9 @@ def main():
 
         transistor_db = zt_db(core["zt_re"], core["zt_im"])
         model_db = zt_db(model["zt_re"], model["zt_im"])
+        phase_deg = phase_error_deg(complex(model["zt_re"], model["zt_im"]), complex(core["zt_re"], core["zt_im"]))
+        if abs(phase_deg) > PHASE_LIMIT_DEG:
+            raise FitError(f"model transimpedance is {phase_deg:.1f} degrees off the transistors', a sign slip")
         figures = parameter_figures(params)
     except (FitError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
@@ -166,6 +178,7 @@ def main():
     print(f"zt_transistor_db = {transistor_db:.4f}")
     print(f"zt_model_db = {model_db:.4f}")
     print(f"zt_error_db = {zt_error_db(model_db, transistor_db):.4f}")
+    print(f"zt_phase_error_deg = {phase_deg:.3f}")
     print(f"vhold_transistor_mv = {core['vhold_mv']:.3f}")
     print(f"vhold_model_mv = {model['vhold_mv']:.3f}")
     for name, value in figures.items():

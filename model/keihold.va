@@ -24,8 +24,8 @@ module keihold_va(inp, inn, outp, outn, ibias, loop, vdd, vss);
     parameter real a_int = 1e4 from (0:inf);
 
     // SAMPLE AND HOLD
-    // Open, the switch still conducts g_on*exp(-vdd/(2*v_slope)), below 1e-17 S at 1.08 V. With g_off that leaks
-    // under 0.1 pA into C_H for a volt across, against the 100 pA that the 1 mV drift budget allows.
+    // Open, the switch still conducts g_on*exp(-vdd/(2*v_slope)), about 4e-28 S at 1.08 V. With g_off it leaks
+    // 0.1 pA into C_H for a volt across, against the 100 pA that the 1 mV drift budget allows.
     parameter real g_on = 1e-4 from (0:inf);
     parameter real g_off = 1e-13 from (0:inf);
     parameter real v_slope = 10e-3 from (0:inf);
@@ -33,8 +33,8 @@ module keihold_va(inp, inn, outp, outn, ibias, loop, vdd, vss);
 
     // CORRECTION
     parameter real gm = 92e-6 from (0:inf);
-    parameter real i_max = 18e-6 from (0:inf);          // range
-    parameter real n_gm = 5 from [1:inf);               // sharpness of the range limit
+    parameter real i_max = 18e-6 from (0:inf);      // range
+    parameter real n_gm = 5 from [1:inf);           // sharpness of the range limit
 
     real vid, vod, g_sw, u_gm, i_corr;
 

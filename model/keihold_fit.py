@@ -12,8 +12,6 @@ import subprocess
 import numpy as np
 from scipy.optimize import least_squares
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-
 # counts of the units in keihold_core, per side
 RF_UNITS = 4
 CF_PLATES = 2
@@ -312,7 +310,7 @@ def fit_poles(freq, gain):
 
 
 def fit_tanh(x, y):
-    """(slope, limit, offset) of y = limit * tanh(slope * (x - offset) / limit) fitted to x, y."""
+    """(slope, limit, offset, worst) of y = limit * tanh(slope * (x - offset) / limit) fitted to x, y."""
     x = np.asarray(x, dtype=float)
     y = np.asarray(y, dtype=float)
     if len(x) < 4:
