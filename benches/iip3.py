@@ -19,7 +19,7 @@ F_IM3_HZ = 2 * F1_HZ - F2_HZ
 PERIOD_S = 10e-6            # common period of the two tones and the IM3 product
 SETTLE_S = 2e-6
 # At 0.25 ns the time step alone left 35 uV at 100 kHz on a linear model, above the IM3 it reads. At 0.05 ns with
-# trap the floor is near 1 nV.
+# trap it is 1.5 nV.
 STEP_S = 0.05e-9
 SAMPLES = 40000             # points of the resampled window, 0.25 ns apart
 R_SOURCE = 1000.0           # differential source resistance, 500 Ohm in each leg
