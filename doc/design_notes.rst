@@ -42,6 +42,51 @@ within 10 nm. Every PMOS well sits on its device's bulk net, and the script stop
 well's tie. Long rppd resistors are drawn as series bars of at most 40 um, joined alternately at the top and the
 bottom, which LVS merges back.
 
+Verilog-A model
+---------------
+
+The model has the TIA op-amp as a gain a0 with two poles and a tanh on its differential output inside Rf and Cf,
+the integrator with tau_int, the sample switch as a tanh conductance onto C_H, and Gm with a soft range limit.
+Its parameters come from the leaf cells and the kit's units at the testbench's own corner, never from keihold_core,
+so a wiring slip in the core shows as disagreement. ``signoff sim`` of the model testbench at commit 3d7ed77 gave
+zt_error_db of 0.0004, 0.001 and 0.0003 dB at tt_1v20_27, ss_1v08_m40 and ff_1v32_85. The planted fault that shorts
+one Rf unit gave 1.32 dB at tt_1v20_27 on a patched copy. The iip3 testbench on the model gave 19.66, 11.95 and
+18.24 dBm, with IM3 slopes of 3.01 to 3.07.
+
+The model carries the op-amp's whole nonlinearity in its output stage, fitted from a DC sweep up to 0.4 V, and not
+the input pair's. The pair sees about 19 mV at 10 MHz, so the transistor IIP3 may be lower than the model's; no
+transistor two-tone run was made. The integrator's a_int and the switch's g_on, g_off and v_slope are set, not
+fitted. The model has no gate leakage, supply current, int_en or int_rst, and its integrator keeps integrating in
+hold behind the open switch.
+
+Sequencer testbench
+-------------------
+
+The seq testbench runs the sequencer through d_cosim around the Verilog-A model, fitted at the same corner in the
+testbench's own folder. One transient of 773 us holds four test-mode runs with forced offsets of +5, -5, +25 and
+-25 mV, a run without tm, a start while busy in LOOP and in the last cycle of RELEASE, and rst_n asserted once in
+each of the seven states. The checker reads every output 150 ns after each rising clock edge, decodes the state
+from the outputs and compares each run with the state table. It also times int_rst, loop and int_en from their own
+edges. It makes 208 checks, and any other count is a failure. hi and lo come from a behavioural window at +-15 mV in
+the testbench, because the flag testbench judges the transistor comparator. Reset edges sit 300 ns after a clock
+edge, so that d_cosim never sees a reset release and a clock edge at once. d_cosim has no gate delays, so the
+testbench cannot show a decode glitch; the flow's netlist is checked for flops at the outputs instead.
+
+Sequencer reset test and flow
+-----------------------------
+
+The reset testbench synthesises the sequencer itself, with Yosys and the kit's typical cells, and simulates the RTL
+and that netlist in Icarus. The inputs are unknown while rst_n is low and are made known before the release,
+because a gate netlist whose data inputs are X at the release can stay X. On a throw-away copy whose flag had no
+reset, the testbench counted 24 unknowns in each netlist.
+
+The flow runs the kit's stock ORFS at the slow and fast corners with a 5% derate. Timing is repaired after the clock
+tree, in POST_CTS_TCL. With 0.2 ns of hold uncertainty the repair inserted 31 hold buffers. We keep 0.2 ns for setup
+and 0.05 ns for hold, since a hold check compares one clock edge with itself. The repair then inserted five buffers,
+on the inputs and one inner net, and the worst hold slack after routing is 0.064 ns (``signoff sim`` of the flow
+testbench at commit 6629c24, 61 s on two cores). The slack is ORFS's worst over both corners; no separate slack of
+each corner and no gate-level timing simulation were run.
+
 Design failures
 ---------------
 
@@ -187,3 +232,35 @@ Attempt records given as words
    The first ``out_of_reach`` lists of the two TIA gain rows held sentences. The ``signoff run`` of ``.ci/run`` at
    commit 6203c43 reported each as an error ("there is no file"), since the key names files. Each attempt now has its
    own record under ``doc/attempts``, and ``signoff run --only spec`` reports both rows as recorded out of reach.
+
+Unit integrator fit railed
+   The first fit deck closed the unit integrator's DC loop with inductors alone. The inputs then followed the output
+   common mode and both outputs sat at 1.18 V, so the AC gain read -83 dB. A 10 MOhm resistor in series with each
+   inductor keeps the inputs at vcm, and the fitted tau then varies by less than 0.1% from 5 to 50 kHz.
+
+Time step made a false IM3
+   At a 0.25 ns step the iip3 deck read 33 uV at 100 kHz, and a linear copy of the model read the same, with odd
+   harmonics of 100 kHz. At 0.05 ns with trap the linear model reads 1.5 nV, and the IM3 slope is 3.0.
+
+One pole and a tanh did not fit the cells
+   One pole left a 10% error in the TIA op-amp gain at 2 MHz, and two poles leave under 0.3% below 2 MHz. A tanh put
+   the gm current 9% high at 50 mV, and the soft limit with a fitted sharpness leaves 0.74%.
+
+A first-synchroniser slip cannot be the planted logic fault
+   Acting on start from the first synchroniser flop leaves the second flop unused. Verilator's lint in ``make rtl``
+   stops on it, so the build fails and the row is never judged. The planted fault drops the restart branch instead,
+   and the seq testbench fails 21 checks on it (``signoff sim`` at tt_1v20_27 on a patched copy).
+
+Clock edges in the seq waveforms read a few ns late
+   The transient stepped 5 ns across the clock's 1 ns ramps, so some crossings taken from the waveforms came out
+   2 ns late. The checker allows 20 ns on every edge, far below the 500 ns of a cycle.
+
+Logic testbenches refused for an unread netlist
+   signoff refused the first reset figures, because the command never read $SIGNOFF_NETLIST. The logic testbenches
+   name the window comparator and check that its strobe, hi and lo pins are still in that netlist.
+
+Sequencer outputs decoded from the state
+   The sequencer's outputs were decoded from the binary state, which can glitch through LOOP between RELEASE and
+   TEST or DONE. Each output is now a flop loaded with the decode of the next state, and the ``channel``
+   testbench at tt_1v20_27 still closes the loop for 48 us with a residual of 0.21 mV (``signoff sim`` at commit
+   5ffd341).

@@ -127,6 +127,26 @@ from the review of the revised plan. Severity is the reviewers'. "Pending" means
      - ``tests/test_keihold_sim.py``: offsets of both signs, refused offsets, distinct folders, a failed and an
        empty simulation. Two ``make tester`` runs at once (-5 mV and +25 mV) at tt_1v20_27 each printed their own
        case.
+   * - D21
+     - medium
+     - The sequencer decoded its outputs from the binary state. RELEASE (011) to TEST (100) or DONE (110) can pass
+       through LOOP (010), and a glitch on loop closes the sample switch as the integrator powers down. A d_cosim
+       run, which has no gate delays, cannot show it.
+     - Every output of ``rtl/keihold_seq.sv`` is a flop loaded with the decode of the next state, so it changes on
+       the clock edge with the state and at the same time as before.
+     - ``outputs_from_flops`` row of the project: ``benches/flow.py`` counts the outputs of the flow's routed
+       netlist that are not driven by a flop, directly or through the one buffer that the flow puts on each port.
+       The ``seq`` testbench (``logic_bench``) checks that the registered outputs keep every state's length.
+   * - D22
+     - low
+     - Tried as a new user would, the README gave no pin order, VCM, correction range, window or meaning of OFFSET,
+       and its run length of 59.5 us did not match its own parts (58 us).
+     - ``make datasheet`` writes ``doc/datasheet.md`` from the last whole sign-off run: the pin order and an
+       instance, VCM at the three corners from the ac testbench, the correction range, that the channel is
+       inverting, the ibias and logic levels, the window and OFFSET, the conditions of each row, and what is not
+       built. The run lengths are measured by the ``seq`` testbench from the start edge to busy falling (run_us,
+       run_tm_us), and the README quotes them with their parts, the 1.5 us of synchronisation included.
+     - The datasheet and its generator, with tests of its readers in ``tests/test_datasheet.py``.
    * - D14, D25
      - medium, high
      - VCM runs from 0.30 V to 0.69 V over the corners, and devices ran in triode at corners: the integrator's
@@ -151,14 +171,29 @@ from the review of the revised plan. Severity is the reviewers'. "Pending" means
        across each edge of int_en, and vcm_hold_glitch_mv, its largest excursion after the hold entry.
      - The channel testbench's printed figures at every corner. Tests with known steps and excursions of both signs
        in ``tests/test_measure.py``.
+   * - D26
+     - high
+     - A model whose Rf and gain were fitted from ``keihold_core`` absorbs a wiring slip in the core. One Rf unit
+       shorted moves the transistor Zt by 1.16 dB and the model with it, so no model row fails.
+     - ``model/keihold_fit.py`` fits the op-amp's gain, poles, input capacitance and output saturation from
+       ``tia_opamp`` alone with kit Rf and Cf and the channel's load, Gm and its range from ``gm`` alone, τ_int from
+       ``int_opamp`` with one R_int unit and one C_int plate, and Rf, Cf and C_H from one rppd unit and one MIM
+       plate times the plan's counts (4, 2, 5, 2 and 4). The model testbench compares the model with the whole
+       transistor core at 100 kHz in the held state.
+     - ``model_agreement`` at the three corners. The ``short_one_rf_unit`` fault fails it (1.32 dB at tt_1v20_27
+       on a patched copy). Tests of the fit and its readers in ``tests/test_model_fit.py``.
    * - D27
      - high
-     - Steps used outputs that only another step makes: CI never built the GDS that the layout key needs, and the
-       layout fault would stop ``make layout`` rather than be judged.
-     - A ``gds`` rule of the Makefile builds ``build/gds/tia_opamp.gds``. Every rule that simulates, ``make test`` and
-       ``.ci/run`` depend on it. The layout fault's build step is ``make gds`` alone, so LVS judges the faulty GDS.
-       The model and logic parts of this case come with the model and the sequencer testbenches.
-     - CI from a clean clone. The ``tia_pair_gate_to_other_input`` fault of ``signoff/tia_opamp.toml``.
+     - Steps used outputs that only another step makes: CI never built the GDS that the layout key needs, the layout
+       fault would stop ``make layout`` rather than be judged, the reset test needed the flow's netlist, and the
+       iip3 and seq testbenches needed the model's fit.
+     - A ``gds`` rule of the Makefile builds ``build/gds/tia_opamp.gds``, and an ``osdi`` rule compiles the model.
+       Every rule that simulates, ``make test`` and ``.ci/run`` depend on both. The layout fault's build step is
+       ``make gds`` alone, so LVS judges the faulty GDS. The reset testbench synthesises its own gate netlist with
+       Yosys. One fit module is called by the model, iip3 and seq testbenches, each at its own corner in its own
+       folder.
+     - CI from a clean clone. The ``tia_pair_gate_to_other_input`` fault of ``signoff/tia_opamp.toml``, and the
+       ``short_one_rf_unit`` and ``drop_restart_branch`` faults, whose builds are ``make gds osdi`` and ``make rtl``.
    * - D15, D24
      - medium, high
      - gm was 56% of the input noise power at ff_1v32_85 (2.14 of 2.86 pA/rtHz), leaving 4.5% against the limit

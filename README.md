@@ -20,22 +20,44 @@ high-pass corner in the signal path. A window comparator can test the residual o
 
 ## Ports
 
+The subcircuit `keihold` (`cells/keihold.sp`) has its pins in this order:
+`inp inn outp outn ibias clk rst_n start tm flag busy vdd vss`. An instance needs the kit's models, both cell
+files, the sequencer library that `make rtl` builds, and `ROOT` pointing at this folder:
+
+```
+.include cells/keihold_core.sp
+.include cells/keihold.sp
+iref vdd ibias 10u
+xch inp inn outp outn ibias clk rst_n start tm flag busy vdd 0 keihold
+```
+
 | Port | Direction | Meaning |
 |---|---|---|
 | inp, inn | analog in | mixer current, virtual ground at the common mode vcm |
-| outp, outn | analog out | differential output, common mode vcm |
+| outp, outn | analog out | differential output, common mode vcm; a current into inp lowers v(outp, outn) |
 | ibias | analog in | 10 uA into the pin |
-| vdd, vss | supply | 1.08 V to 1.32 V |
 | clk | digital in | 2 MHz |
-| rst_n | digital in | asynchronous, low forces the idle hold state |
+| rst_n | digital in | asynchronous, low forces the idle hold state with every output low |
 | start | digital in | high for at least two clock periods runs one cancellation; a start while busy restarts it |
 | tm | digital in | 1 adds the window test; it is synchronised with start and must be stable from the rise of start until busy rises |
 | flag | digital out | 1 means the output was inside the window; valid when busy falls, cleared when a run begins |
 | busy | digital out | high while a cancellation runs |
+| vdd, vss | supply | 1.08 V to 1.32 V, -40 C to 85 C |
 
-A run takes 59.5 us after the synchronised start: 4 us of integrator wake and reset, 48 us with the loop closed,
-1 us while the integrator still drives the open switches, and with tm the 4.5 us window test and one cycle for
-flag to settle before busy falls.
+Logic inputs switch at 0.45 and 0.55 of vdd, and logic outputs swing from 0 to vdd. vcm is set by the bias block
+and moves with the corner. In the held state it was 0.30 V at ss_1v08_m40, 0.48 V at tt_1v20_27 and 0.68 V at
+ff_1v32_85 at the outputs, and within 4 mV of that at the inputs (`signoff sim` of the ac testbench at commit
+9c83272, extracted TIA op-amp). The datasheet gives it from the run that made the datasheet. The correction range is +-15 uA of differential input current, 1.5 times the
+10 uA that the 10 mV source offset of the testbenches drives through 500 Ohm per side.
+
+The sequencer acts on start at the third rising clock edge after it rises, 1.0 to 1.5 us later. It then spends
+4 us on integrator wake and reset, 48 us with the loop closed, 1 us while the integrator still drives the open
+switches and 0.5 us in DONE, and with tm 4.5 us on the window test before DONE. From a start just after a clock
+edge to busy falling, the seq testbench measured 55.0 us without tm and 59.5 us with it.
+
+The window comparator's thresholds are about +-15 mV times Zt/10 kOhm at the output. `make tester`'s OFFSET forces
+OFFSET/10 kOhm of differential input current 1 us after the switch opens, which is OFFSET at the output at 80 dBOhm.
+The datasheet, `doc/datasheet.md`, gives each row's conditions and its main curves.
 
 ## Results
 
@@ -84,11 +106,13 @@ histogram). Both sweeps ran at commit a3cbd89, on the circuit above.
 | `cells/` | one SPICE subcircuit per block; `keihold_core.sp` and `keihold.sp` are the parents |
 | `layout/tia_opamp.py` | the TIA op-amp's layout, placed and wired from the kit's PCells (KLayout Python) |
 | `rtl/` | the sequencer in SystemVerilog and its d_cosim wrapper |
-| `benches/` | ngspice testbenches, `headroom.py` (a command testbench) and `measure.py`, the figures taken from the waveforms |
+| `model/` | the channel's Verilog-A model (`keihold.va`, compiled by OpenVAF) and its fit from the leaf cells (`keihold_fit.py`) |
+| `flow/` | the sequencer's configuration, SDC and clock tree hooks for the OpenROAD flow, run by `benches/flow.py` |
+| `benches/` | ngspice testbenches, the command testbenches (`headroom.py`, `model.py`, `iip3.py`, `seq.py`, `reset.py`, `flow.py`) and `measure.py`, the figures taken from the waveforms |
 | `signoff/` | the sign-off configurations, the locked limits and the open items (`signoff/pending`) |
 | `sweeps/corners.toml` | the six crossing corners, for `make corners` (outside `signoff/`, so CI does not run it) |
-| `scripts/` | designer runs behind `make sim` and `make tester`, the sweeps, and the layout picture |
-| `doc/` | the design review table, design notes, sweep tables and plots (each names the run that made it) |
+| `scripts/` | designer runs behind `make sim` and `make tester`, the sweeps, the datasheet generator and the layout picture |
+| `doc/` | the datasheet, the design review table, design notes, sweep tables and plots (each names the run that made it) |
 
 ## Use
 
@@ -96,6 +120,9 @@ histogram). Both sweeps ran at commit a3cbd89, on the circuit above.
 make sim CORNER=tt_1v20_27        # one cancellation at a corner, prints the residual offset
 make tester TM=1 OFFSET=-25m      # one test-mode run with a forced offset, prints the flag and the output step
 make layout                       # draws the TIA op-amp, runs signoff on it (DRC, LVS, its own row), and its PNG
+make model CORNER=ss_1v08_m40     # fits the model at a corner and prints its Zt error against the transistor core
+make flow                         # the sequencer through the OpenROAD flow, prints routing violations and slack
+make datasheet                    # doc/datasheet.md and its plots, from the last whole signoff run of keihold.toml
 make test                         # pytest, signoff run on every configuration in signoff/, then the open items
 make corners                      # channel, ac, noise, drift, flag and headroom at the six crossing corners
 make mismatch                     # 64 mismatch samples of channel and flag at typical, 32 at ss_1v08_m40 and ff_1v32_85
@@ -104,12 +131,17 @@ make mismatch                     # 64 mismatch samples of channel and flag at t
 `make sim` and `make tester` take any corner of `signoff/keihold.limits.toml` and list the valid ones when given
 another. Each call runs in a folder of its own under `build/runs/`, so calls can run at once, and a failed
 simulation fails the call. OFFSET must lie within 100 mV, because the window test compares the output with about
-15 mV. `make model` and `make datasheet` say that those parts are not built yet. The sweeps write `doc/corners.rst`,
+15 mV. `make model` and `make datasheet` stop with a clear error on an unknown corner or when the whole sign-off
+run has not been made. The sweeps write `doc/corners.rst`,
 `doc/mismatch.rst` and `doc/mismatch_residual.png`, misses included, with the commit that made them.
 
-The project needs ngspice 45, Verilator (through ngspice's vlnggen, for the sequencer in d_cosim), the IHP SG13G2
-kit under `$PDK_ROOT`, KLayout's Python with its `klayout.db` module as `$PYTHON_EXE` (for the layout), Python 3.11
-with NumPy, Matplotlib and pytest (`requirements.txt`), and `signoff`, the sign-off command of this design
+The project needs ngspice 45, Verilator (through ngspice's vlnggen, for the sequencer in d_cosim), OpenVAF (for
+the model), Icarus Verilog and Yosys (for the reset test), OpenROAD with the OpenROAD flow scripts under
+`$FLOW_HOME` (for the flow), the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python with its `klayout.db` module as
+`$PYTHON_EXE` (for the layout), Python 3.11 with NumPy, SciPy, Matplotlib and pytest (`requirements.txt`), and
+`signoff`, the sign-off command of this design
 environment, which runs Magic and Netgen for the extraction and LVS. `signoff run` is the sign-off. Only a run whose
 last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open-items list.
-`.ci/run` installs the Python packages, builds the sequencer and the GDS, and runs `make test`.
+`.ci/run` installs the Python packages, builds the sequencer, the GDS and the model, and runs `make test`.
+
+Not built: the bandwidth modes (a 5-bit Cf array) and the layouts of every block but the TIA op-amp.
