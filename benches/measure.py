@@ -19,8 +19,10 @@ class MeasureError(Exception):
 
 
 # WAVEFORM FILES
-def load(path, names):
-    """Read a wrdata file written with wr_singlescale and wr_vecnames; return the named columns."""
+def load(path, names, scale="time", least_rows=2):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames; return the named columns.
+
+    scale names the first column (None takes any), and a time scale must not run backwards."""
     if not os.path.isfile(path):
         raise MeasureError(f"no waveform file {path}")
     with open(path) as handle:
@@ -29,9 +31,9 @@ def load(path, names):
             data = np.loadtxt(handle, ndmin=2)
         except ValueError as error:
             raise MeasureError(f"{path}: unreadable data ({error})") from None
-    if not header or header[0] != "time":
-        raise MeasureError(f"{path}: the first column is not time")
-    if data.shape[0] < 2 or data.shape[1] != len(header):
+    if not header or (scale is not None and header[0] != scale):
+        raise MeasureError(f"{path}: the first column is not {scale}")
+    if data.shape[0] < least_rows or data.shape[1] != len(header):
         raise MeasureError(f"{path}: {data.shape[1]} columns for {len(header)} names, {data.shape[0]} rows")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: a value is not a number")
@@ -39,7 +41,7 @@ def load(path, names):
     missing = [name for name in names if name not in columns]
     if missing:
         raise MeasureError(f"{path}: no column {', '.join(missing)}")
-    if np.any(np.diff(columns["time"]) < 0):
+    if scale == "time" and np.any(np.diff(columns["time"]) < 0):
         raise MeasureError(f"{path}: time runs backwards")
     return columns
 

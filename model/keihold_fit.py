@@ -8,9 +8,13 @@ model_card(params) gives the .model line. Either raises FitError when a simulati
 import math
 import os
 import subprocess
+import sys
 
 import numpy as np
 from scipy.optimize import least_squares
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+import measure  # noqa: E402
 
 # counts of the units in keihold_core, per side
 RF_UNITS = 4
@@ -262,23 +266,10 @@ def printed(log, names, source="log"):
 
 def table(path, names):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
-    if not os.path.isfile(path):
-        raise FitError(f"no data file {path}")
-    with open(path) as handle:
-        header = handle.readline().split()
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise FitError(f"{path}: unreadable data ({error})") from None
-    if data.shape[0] < 3 or data.shape[1] != len(header):
-        raise FitError(f"{path}: {data.shape[1]} columns for {len(header)} names, {data.shape[0]} rows")
-    if not np.all(np.isfinite(data)):
-        raise FitError(f"{path}: a value is not a number")
-    columns = dict(zip(header, data.T))
-    missing = [name for name in names if name not in columns]
-    if missing:
-        raise FitError(f"{path}: no column {', '.join(missing)}")
-    return columns
+    try:
+        return measure.load(path, names, scale=None, least_rows=3)
+    except measure.MeasureError as error:
+        raise FitError(str(error)) from None
 
 
 # FITS

@@ -74,22 +74,11 @@ def log_figure(folder, log, name):
 
 
 def read_curve(path, names):
-    """Columns of a wrdata file with one shared scale, for AC and noise curves as for transients."""
-    if not os.path.isfile(path):
-        raise DatasheetError(f"no curve {path}")
-    with open(path) as handle:
-        header = handle.readline().split()
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise DatasheetError(f"{path}: unreadable data ({error})") from None
-    if data.shape[0] < 2 or data.shape[1] != len(header) or not np.all(np.isfinite(data)):
-        raise DatasheetError(f"{path}: {data.shape[1]} columns for {len(header)} names, or a value not a number")
-    columns = dict(zip(header, data.T))
-    missing = [name for name in names if name not in columns]
-    if missing:
-        raise DatasheetError(f"{path}: no column {', '.join(missing)}")
-    return columns
+    """Columns of an AC or noise curve that a testbench wrote with wrdata."""
+    try:
+        return measure.load(path, names, scale="frequency")
+    except measure.MeasureError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def read_report(run):
