@@ -62,13 +62,13 @@ The datasheet, `doc/datasheet.md`, gives each row's conditions and its main curv
 ## Results
 
 The figures below come from the `signoff run signoff/keihold.toml` that `.ci/run` made in a clean clone at commit
-ce75e31, with the TIA op-amp as Magic extracts it from its drawn layout and every other block as its schematic with
-estimated wire loads. Worst is over tt_1v20_27, ss_1v08_m40 and ff_1v32_85, with
-8 fixed-seed mismatch samples a corner where the row has samples. That run ended SIGNOFF OPEN: everything that failed
-is on the open-items list (the two TIA op-amp gain rows and the parts not built yet). The planted integrator fault
-was caught. In the same CI run, `signoff run signoff/tia_opamp.toml` ended SIGNOFF PASS, with DRC, LVS, the cell's
-own row and the planted layout fault caught; it gave the drawn op-amp an area of 45136 um2
-(its picture is in `doc/`).
+c053895, with the TIA op-amp as Magic extracts it from its drawn layout and every other block as its schematic with
+estimated wire loads. Worst is over tt_1v20_27, ss_1v08_m40 and ff_1v32_85, with 8 fixed-seed mismatch samples a
+corner where the row has samples. That run ended SIGNOFF OPEN: everything that failed is on the open-items list,
+which holds only the two TIA op-amp gain rows, recorded as out of reach, and the stretch bandwidth. The three
+planted faults (integrator polarity, one Rf unit shorted, the restart branch dropped) were caught. In the same CI
+run, `signoff run signoff/tia_opamp.toml` ended SIGNOFF PASS, with DRC, LVS, the cell's own row and the planted
+layout fault caught. `doc/datasheet.md` was generated from that run and gives every row with its conditions.
 
 | Row | Limit | Worst | At |
 |---|---|---|---|
@@ -89,15 +89,24 @@ own row and the planted layout fault caught; it gave the drawn op-amp an area of
 | Headroom, smallest Vds - Vdsat | at least 50 mV | 59.7 mV | ff_1v32_85 |
 | TIA op-amp gain at DC in the circuit | at least 60 dB | 51.1 dB, unmet | ss_1v08_m40 |
 | TIA loop gain at 100 kHz | at least 30 dB | 29.1 dB, unmet | ss_1v08_m40 |
+| Model against the transistor core, Zt at 100 kHz | at most 0.5 dB | 0.001 dB | ss_1v08_m40 |
+| Out-of-band IIP3 on the model (stretch) | at least 9 dBm | 11.95 dBm (up to 19.66) | ss_1v08_m40 |
+| Sequencer testbench (model and RTL in d_cosim), failed checks | 0 | 0 of 208 | one run |
+| Sequencer reset test in Icarus, unknown outputs (RTL and gates) | 0 | 0 | one run |
+| Sequencer flow: routing violations, setup and hold slack | 0, at least 0 ns | 0, 397.9 ns, 0.064 ns | slow and fast Liberty |
+| Sequencer outputs not driven from a flop in the routed netlist | 0 | 0 | one run |
 
 The two TIA gain rows are unmet after three recorded attempts, each written up in `doc/attempts/` and named by the
-row's `out_of_reach`, and they stay open.
+row's `out_of_reach`, and they stay open. The IIP3 is the model's, whose nonlinearity is the op-amp's output stage
+alone, so the transistors' may be lower; no transistor two-tone run was made.
 
-Timings on this machine's 8 cores: `.ci/run` in a clean clone took 14.2 min in all, of which the spec rows of
-`signoff/keihold.toml` took 12.0 min and its planted fault 1.8 min. `make corners` took 5.5 min with 8 runs at once
-(every row met at the six crossing corners, the stretch bandwidth aside; see Crossing corners), and `make mismatch`
-53.7 min (every one of the 128 samples met its residual and flag rows, worst 3.13 mV; see Mismatch, with its
-histogram). Both sweeps ran at commit a3cbd89, on the circuit above.
+Timings on this machine's 8 cores: `.ci/run` in a clean clone took 16.6 min in all, of which the spec rows of
+`signoff/keihold.toml` took 13.7 min and its three planted faults 2.4 min. In that clone afterwards,
+`make datasheet`, `make model CORNER=ss_1v08_m40` and `make layout` each ran and succeeded. `make corners` took
+5.5 min with 8 runs at once (every row met at the six crossing corners, the stretch bandwidth aside; see Crossing
+corners), and `make mismatch` 53.7 min (every one of the 128 samples met its residual and flag rows, worst 3.13 mV;
+see Mismatch, with its histogram). Both sweeps ran at commit a3cbd89. The analog cells have not changed since; the
+sequencer's outputs have become flops with the same timing, and KLU has moved from the decks into the configuration.
 
 ## Files
 
