@@ -70,6 +70,8 @@ let held_error_mv = 1e3 * max(abs(v(hp) - {$loopplot}.hp_loop), abs(v(hn) - {$lo
 ac lin 1 100k 100k
 set pointplot = $curplot
 let zt_db = db((v(outp) - v(outn)) / (1 + (v(srcp) - v(inp)) / 500))
+let zt_re = real((v(outp) - v(outn)) / (1 + (v(srcp) - v(inp)) / 500))
+let zt_im = imag((v(outp) - v(outn)) / (1 + (v(srcp) - v(inp)) / 500))
 let zn_db = db(v(outp) - v(outn))
 
 * BANDWIDTH
@@ -103,6 +105,8 @@ end
 
 * FIGURES
 let zt_db = {$pointplot}.zt_db
+let zt_re = {$pointplot}.zt_re
+let zt_im = {$pointplot}.zt_im
 let vhold_mv = {$heldplot}.vhold_mv
 let itail_ua = {$heldplot}.itail_ua
 let held_error_mv = {$heldplot}.held_error_mv
@@ -121,6 +125,6 @@ if held_error_mv gt 1
   let bw_mhz = 0
 end
 print vhold_mv itail_ua held_error_mv vout_mv vcm_out_mv vcm_in_mv
-print zt_db bw_mhz
+print zt_db bw_mhz zt_re zt_im
 .endc
 .end

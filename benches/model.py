@@ -11,12 +11,12 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 import keihold_fit  # noqa: E402
 from keihold_fit import FitError  # noqa: E402
 
-UNSETTLED_MV = 0.1     # differential current in R_int at the loop point, as an output voltage
+AC_BENCH = os.path.join(ROOT, "benches", "ac.sp")
 HELD_ERROR_MV = 1.0    # largest move of the held gates between the two operating points
 PHASE_LIMIT_DEG = 90   # beyond it the model's output has the wrong sign, and no dB error means anything
 
 # DECKS
-# Source, load and the two-step held state are those of the ac testbench.
+# The transistors are the ac testbench itself. The model sees its source, load and two-step held state.
 BENCH = """vdd vdd 0 {{vdd}}
 iref vdd ibias 10u
 vsrc srcp srcn dc 10m
@@ -29,52 +29,6 @@ coutp outp 0 1p
 coutn outn 0 1p
 rload outp outn 20k
 vloop loop 0 {{vdd}}
-"""
-
-CORE_DECK = """model transistor core
-.include {header}
-.include {netlist}
-.include {root}/cells/keihold_core.sp
-
-{bench}
-vint_en int_en 0 {{vdd}}
-vint_rst int_rst 0 0
-vcmp_en cmp_en 0 0
-vstrobe strobe 0 0
-rtiep hp tiep 1e12
-rtien hn tien 1e12
-vtiep tiep 0 0
-vtien tien 0 0
-xcore inp inn outp outn outp outn intp intn intp intn ibias int_en int_rst loop cmp_en strobe hi lo hp hn vdd 0
-+ keihold_core
-
-.control
-optran 1 1 1 100n 100u 0
-op
-set loopplot = $curplot
-let hp_loop = v(hp)
-let hn_loop = v(hn)
-let unsettled_mv = 1e3 * abs(v(outp) - v(xcore.sumn) - v(outn) + v(xcore.sump))
-
-alter vint_en dc = 0
-alter vloop dc = 0
-alter vtiep dc = hp_loop
-alter vtien dc = hn_loop
-alter rtiep = 10meg
-alter rtien = 10meg
-op
-let vhold_mv = 1e3 * (v(hp) - v(hn))
-let held_error_mv = 1e3 * max(abs(v(hp) - {{$loopplot}}.hp_loop), abs(v(hn) - {{$loopplot}}.hn_loop))
-let unsettled_mv = {{$loopplot}}.unsettled_mv
-print unsettled_mv held_error_mv vhold_mv
-
-ac lin 1 100k 100k
-let zt = (v(outp) - v(outn)) / (1 + (v(srcp) - v(inp)) / 500)
-let zt_re = real(zt)
-let zt_im = imag(zt)
-print zt_re zt_im
-.endc
-.end
 """
 
 MODEL_DECK = """model keihold_va
@@ -150,14 +104,11 @@ def main():
 
         params = keihold_fit.fit(os.path.join(folder, "fit"))
 
-        log = keihold_fit.run(folder, "core", CORE_DECK.format(header=header, netlist=netlist, root=ROOT,
-                                                                bench=BENCH))
-        core = keihold_fit.printed(log, ["unsettled_mv", "held_error_mv", "vhold_mv", "zt_re", "zt_im"],
-                                   "core.log")
-        if core["unsettled_mv"] > UNSETTLED_MV:
-            raise FitError(f"transistor loop point not settled ({core['unsettled_mv']:.3f} mV in R_int)")
-        if core["held_error_mv"] > HELD_ERROR_MV:
-            raise FitError(f"transistor held gates moved {core['held_error_mv']:.3f} mV from the loop point")
+        deck = keihold_fit.complete(AC_BENCH, f".include {header}", f".include {netlist}")
+        log = keihold_fit.run(folder, "core", deck)
+        core = keihold_fit.printed(log, ["zt_db", "held_error_mv", "vhold_mv", "zt_re", "zt_im"], "core.log")
+        if not core["zt_db"] > 0:
+            raise FitError("the ac testbench found the loop point unsettled or the held gates moved; see core.log")
 
         card = keihold_fit.model_card(params)
         log = keihold_fit.run(folder, "model", MODEL_DECK.format(header=header, bench=BENCH, card=card))
@@ -165,7 +116,7 @@ def main():
         if model["held_error_mv"] > HELD_ERROR_MV:
             raise FitError(f"model hold moved {model['held_error_mv']:.3f} mV from the loop point")
 
-        transistor_db = zt_db(core["zt_re"], core["zt_im"])
+        transistor_db = core["zt_db"]
         model_db = zt_db(model["zt_re"], model["zt_im"])
         phase_deg = phase_error_deg(complex(model["zt_re"], model["zt_im"]), complex(core["zt_re"], core["zt_im"]))
         if abs(phase_deg) > PHASE_LIMIT_DEG:

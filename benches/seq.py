@@ -2,7 +2,6 @@
 """Self-checking testbench of the keihold sequencer, run in ngspice through d_cosim around the channel model."""
 
 import os
-import subprocess
 import sys
 from collections import namedtuple
 
@@ -11,6 +10,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
+import keihold_fit  # noqa: E402
 import measure  # noqa: E402
 
 DECK = os.path.join(ROOT, "benches", "seq.sp")
@@ -383,21 +383,11 @@ def intervals_text(intervals, cycles=False):
 # SIMULATION
 def simulate(folder, header):
     try:
-        import keihold_fit
         params = keihold_fit.fit(os.path.join(folder, "fit"))
-        card = keihold_fit.model_card(params)
-    except Exception as error:
-        raise BenchError(f"the model fit failed: {error}") from None
-    with open(DECK) as handle:
-        lines = handle.read().replace("$ROOT", ROOT).splitlines()
-    text = "\n".join([lines[0], f".include {header}", card] + lines[1:]) + "\n"
-    with open(os.path.join(folder, "seq.sp"), "w") as handle:
-        handle.write(text)
-    result = subprocess.run(["ngspice", "-b", "seq.sp"], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, "seq.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode}; see seq.log")
+        deck = keihold_fit.complete(DECK, f".include {header}", keihold_fit.model_card(params))
+        keihold_fit.run(folder, "seq", deck)
+    except (keihold_fit.FitError, OSError) as error:
+        raise BenchError(str(error)) from None
 
 
 def main():

@@ -13,7 +13,8 @@ import sys
 import numpy as np
 from scipy.optimize import least_squares
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 import measure  # noqa: E402
 
 # counts of the units in keihold_core, per side
@@ -221,6 +222,15 @@ def environment():
         if not os.path.isfile(os.environ[name]):
             raise FitError(f"{name} names no file: {os.environ[name]}")
     return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+
+
+def complete(path, *lines):
+    """A testbench deck of the project with lines put after its title, and $ROOT made the project's root."""
+    if not os.path.isfile(path):
+        raise FitError(f"no testbench {path}")
+    with open(path) as handle:
+        body = handle.read().replace("$ROOT", ROOT).splitlines()
+    return "\n".join(body[:1] + list(lines) + body[1:]) + "\n"
 
 
 def run(folder, name, deck):
