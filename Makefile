@@ -82,8 +82,9 @@ mismatch: $(COSIM) $(GDS) $(OSDI)
 	$(PYTHON) scripts/sweeps.py mismatch -j $(JOBS)
 
 # DATASHEET
-# from the last whole signoff run of signoff/keihold.toml in build/signoff/keihold
-datasheet:
+# from the last whole signoff run of signoff/keihold.toml in build/signoff/keihold, and its GDS
+datasheet: $(GDS)
+	$(PYTHON_EXE) scripts/layout_png.py $(GDS) doc/tia_opamp_layout.png
 	$(PYTHON) scripts/datasheet.py
 
 

@@ -362,6 +362,7 @@ def main(argv):
     floorplan(ROWS)
     options = db.SaveLayoutOptions()
     options.write_context_info = False
+    options.gds2_write_timestamps = False   # the same script gives the same GDS
     os.makedirs(os.path.dirname(os.path.abspath(argv[1])), exist_ok=True)
     layout.write(argv[1], options)
     box_um = top.dbbox()

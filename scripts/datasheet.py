@@ -22,6 +22,7 @@ RUN = os.path.join(ROOT, "build", "signoff", "keihold")
 CONFIG = os.path.join(ROOT, "signoff", "keihold.toml")
 PENDING = os.path.join(ROOT, "signoff", "pending")
 DOC = os.path.join(ROOT, "doc")
+GDS = os.path.join(ROOT, "build", "gds", "tia_opamp.gds")
 CORNERS = ("tt_1v20_27", "ss_1v08_m40", "ff_1v32_85")
 FLAG_CASES = ("p5mv", "m5mv", "p25mv", "m25mv")
 WINDOW_MV = 15.0   # the ladder's nominal thresholds at 80 dBOhm
@@ -90,6 +91,17 @@ def read_report(run):
     if report.get("verdict") in (None, "PARTIAL"):
         raise DatasheetError(f"{path}: verdict {report.get('verdict')}, not a whole run")
     return report
+
+
+def same_gds(report, path=GDS):
+    """True when the GDS on disk is the one the run extracted."""
+    digest = report.get("inputs", {}).get(os.path.relpath(path, ROOT))
+    if digest is None:
+        raise DatasheetError(f"the run read no {os.path.relpath(path, ROOT)}")
+    if not os.path.isfile(path):
+        raise DatasheetError(f"no {path}: make gds draws it")
+    with open(path, "rb") as handle:
+        return hashlib.sha256(handle.read()).hexdigest() == digest
 
 
 def run_source(report, root=ROOT):
@@ -341,6 +353,9 @@ def write(run, out):
     run_us = log_figure(seq_folder, "command.log", "run_us")
     run_tm_us = log_figure(seq_folder, "command.log", "run_tm_us")
 
+    if not same_gds(report):
+        raise DatasheetError("build/gds/tia_opamp.gds is not the layout that the run extracted")
+
     plt = plot_setup()
     os.makedirs(DOC, exist_ok=True)
     zt_png = plot_zt(plt, spec)
@@ -471,7 +486,8 @@ Comparator input just before the strobe for each forced offset, in all {flag_run
 
 ![flag margins]({flag_png})
 
-The TIA op-amp as drawn (`make layout`, which checks it with DRC and LVS):
+The TIA op-amp as drawn, pictured by `make datasheet` from the GDS that the run extracted (its DRC and LVS are
+judged by `make layout` and by the sign-off of `signoff/tia_opamp.toml`):
 
 ![TIA op-amp layout](tia_opamp_layout.png)
 

@@ -112,3 +112,17 @@ def test_rows_of_the_configuration_include_the_locked_file():
     assert "main_typical" in names and "headroom" in names
     with pytest.raises(datasheet.DatasheetError):
         datasheet.load_rows(os.path.join(datasheet.ROOT, "signoff", "nokit.toml"))
+
+
+# LAYOUT OF THE RUN
+def test_gds_against_the_run(tmp_path):
+    gds = tmp_path / "tia_opamp.gds"
+    gds.write_bytes(b"layout")
+    digest = __import__("hashlib").sha256(b"layout").hexdigest()
+    key = os.path.relpath(str(gds), datasheet.ROOT)
+    assert datasheet.same_gds({"inputs": {key: digest}}, str(gds))
+    assert not datasheet.same_gds({"inputs": {key: "0" * 64}}, str(gds))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.same_gds({"inputs": {}}, str(gds))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.same_gds({"inputs": {key: digest}}, str(tmp_path / "none.gds"))
