@@ -48,8 +48,8 @@ Verilog-A model
 The model has the TIA op-amp as a gain a0 with two poles and a tanh on its differential output inside Rf and Cf,
 the integrator with tau_int, the sample switch as a tanh conductance onto C_H, and Gm with a soft range limit.
 Its parameters come from the leaf cells and the kit's units at the testbench's own corner, never from keihold_core,
-so a wiring slip in the core shows as disagreement. ``signoff sim`` of the model testbench at commit 3d7ed77 gave
-zt_error_db of 0.0004, 0.001 and 0.0003 dB at tt_1v20_27, ss_1v08_m40 and ff_1v32_85. The planted fault that shorts
+so a wiring slip in the core shows as disagreement. ``signoff sim`` of the model testbench at commit 3d7ed77 (the
+model against the transistor core with the extracted TIA op-amp) gave zt_error_db of 0.0004, 0.001 and 0.0003 dB at tt_1v20_27, ss_1v08_m40 and ff_1v32_85. The planted fault that shorts
 one Rf unit gave 1.32 dB at tt_1v20_27 on a patched copy. The iip3 testbench on the model gave 19.66, 11.95 and
 18.24 dBm, with IM3 slopes of 3.01 to 3.07.
 
@@ -78,7 +78,7 @@ Sequencer reset test and flow
 The reset testbench synthesises the sequencer itself, with Yosys and the kit's typical cells, and simulates the RTL
 and that netlist in Icarus. The inputs are unknown while rst_n is low and are made known before the release,
 because a gate netlist whose data inputs are X at the release can stay X. On a throw-away copy whose flag had no
-reset, the testbench counted 24 unknowns in each netlist.
+reset, made while the testbench was written, it counted 24 unknowns in each netlist (Icarus, RTL and gates).
 
 The flow runs the kit's stock ORFS at the slow and fast corners with a 5% derate. Timing is repaired after the clock
 tree, in POST_CTS_TCL. With 0.2 ns of hold uncertainty the repair inserted 31 hold buffers. We keep 0.2 ns for setup
@@ -236,15 +236,20 @@ Attempt records given as words
 Unit integrator fit railed
    The first fit deck closed the unit integrator's DC loop with inductors alone. The inputs then followed the output
    common mode and both outputs sat at 1.18 V, so the AC gain read -83 dB. A 10 MOhm resistor in series with each
-   inductor keeps the inputs at vcm, and the fitted tau then varies by less than 0.1% from 5 to 50 kHz.
+   inductor keeps the inputs at vcm, and the fitted tau then varies by less than 0.1% from 5 to 50 kHz. These
+   figures come from hand runs of the fit's deck at tt_1v20_27 (schematic int_opamp and kit units) while the fit
+   was written, before its first commit.
 
 Time step made a false IM3
    At a 0.25 ns step the iip3 deck read 33 uV at 100 kHz, and a linear copy of the model read the same, with odd
-   harmonics of 100 kHz. At 0.05 ns with trap the linear model reads 1.5 nV, and the IM3 slope is 3.0.
+   harmonics of 100 kHz. At 0.05 ns with trap the linear model reads 1.5 nV, and the IM3 slope is 3.0. Both are
+   hand runs of the iip3 deck on the model at tt_1v20_27, before the testbench's first commit.
 
 One pole and a tanh did not fit the cells
    One pole left a 10% error in the TIA op-amp gain at 2 MHz, and two poles leave under 0.3% below 2 MHz. A tanh put
-   the gm current 9% high at 50 mV, and the soft limit with a fitted sharpness leaves 0.74%.
+   the gm current 9% high at 50 mV, and the soft limit with a fitted sharpness leaves 0.74%. The errors are the
+   fit's residuals against the tia_opamp (extracted) and gm (schematic) runs of the fit at tt_1v20_27, before
+   the model's first commit.
 
 A first-synchroniser slip cannot be the planted logic fault
    Acting on start from the first synchroniser flop leaves the second flop unused. Verilator's lint in ``make rtl``
@@ -253,7 +258,8 @@ A first-synchroniser slip cannot be the planted logic fault
 
 Clock edges in the seq waveforms read a few ns late
    The transient stepped 5 ns across the clock's 1 ns ramps, so some crossings taken from the waveforms came out
-   2 ns late. The checker allows 20 ns on every edge, far below the 500 ns of a cycle.
+   2 ns late, in the seq testbench's runs at tt_1v20_27 on the model while the checker was written. The checker
+   allows 20 ns on every edge, far below the 500 ns of a cycle.
 
 Logic testbenches refused for an unread netlist
    signoff refused the first reset figures, because the command never read $SIGNOFF_NETLIST. The logic testbenches
@@ -263,4 +269,17 @@ Sequencer outputs decoded from the state
    The sequencer's outputs were decoded from the binary state, which can glitch through LOOP between RELEASE and
    TEST or DONE. Each output is now a flop loaded with the decode of the next state, and the ``channel``
    testbench at tt_1v20_27 still closes the loop for 48 us with a residual of 0.21 mV (``signoff sim`` at commit
-   5ffd341).
+   5ffd341, extracted TIA op-amp).
+
+Noise curve read from the wrong plot
+   The noise testbench's second .noise, a sweep from 10 kHz to 100 MHz for the datasheet's curve, failed with "no
+   such vector" at tt_1v20_27 (``signoff sim`` of the noise testbench, extracted TIA op-amp, on the change
+   that became commit fa3fca8), because ngspice leaves the integrated-noise plot current after the sweep. The deck selects the
+   previous plot, the spectrum, before writing the curve. Its 1 MHz point equals in_pa, 2.29 pA/rtHz.
+
+Model testbench kept its own copy of the ac deck
+   The model testbench first carried its own copy of the ac testbench's source, load and two-step held state for
+   the transistor side. It now completes benches/ac.sp itself with the corner's header and netlist, so the model
+   is judged against the very figure of the transimpedance row. The ac testbench prints the complex Zt at 100 kHz
+   for the model's phase check. ``signoff sim`` of the model testbench at tt_1v20_27 gave the same 0.0004 dB, and
+   1.32 dB on a copy with the shorted Rf unit.
