@@ -187,11 +187,9 @@ xbias ibias vcm vdd vdd vdd vdd vdd 0 bias
 ecm vcmc 0 vcm 0 1
 vdrive drive vcmc dc 0 ac 1
 vprf prf vcmc dc 0
-vprint print vcmc dc 0
 vpcf pcf vcmc dc 0
 vpch pch vcmc dc 0
 xrf drive prf 0 rppd w=2u l=9.4u b=0
-xrint drive print 0 rppd w=0.5u l=134.6u b=0
 xcf drive pcf cap_cmim w=64.5u l=64.5u
 xch drive pch cap_cmim w=57.7u l=57.7u
 
@@ -203,10 +201,9 @@ print vcm_v vibias_v
 ac lin 1 100k 100k
 let w = 2 * pi * real(frequency)
 let rf_unit = real(1 / i(vprf))
-let rint_unit = real(1 / i(vprint))
 let cf_plate = imag(i(vpcf)) / w
 let ch_plate = imag(i(vpch)) / w
-print rf_unit rint_unit cf_plate ch_plate
+print rf_unit cf_plate ch_plate
 .endc
 .end
 """
@@ -432,7 +429,7 @@ def fit_int(folder, header, netlist):
 
 def fit_units(folder, header, netlist):
     log = run(folder, "fit_units", UNIT_DECK.format(header=header, netlist=netlist))
-    values = printed(log, ["vcm_v", "vibias_v", "rf_unit", "rint_unit", "cf_plate", "ch_plate"], "fit_units.log")
+    values = printed(log, ["vcm_v", "vibias_v", "rf_unit", "cf_plate", "ch_plate"], "fit_units.log")
     for name in ("vibias_v", "rf_unit", "cf_plate", "ch_plate"):
         if values[name] <= 0:
             raise FitError(f"fit_units.log: {name} = {values[name]:g} is not positive")
