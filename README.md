@@ -53,7 +53,8 @@ ff_1v32_85 at the outputs, and within 4 mV of that at the inputs (`signoff sim` 
 The sequencer acts on start at the third rising clock edge after it rises, 1.0 to 1.5 us later. It then spends
 4 us on integrator wake and reset, 48 us with the loop closed, 1 us while the integrator still drives the open
 switches and 0.5 us in DONE, and with tm 4.5 us on the window test before DONE. From a start just after a clock
-edge to busy falling, the seq testbench measured 55.0 us without tm and 59.5 us with it.
+edge to busy falling, the seq testbench measured 55.0 us without tm and 59.5 us with it (the Verilog-A model with
+the RTL through d_cosim, in the CI run named under Results).
 
 The window comparator's thresholds are about +-15 mV times Zt/10 kOhm at the output. `make tester`'s OFFSET forces
 OFFSET/10 kOhm of differential input current 1 us after the switch opens, which is OFFSET at the output at 80 dBOhm.
@@ -62,7 +63,7 @@ The datasheet, `doc/datasheet.md`, gives each row's conditions and its main curv
 ## Results
 
 The figures below come from the `signoff run signoff/keihold.toml` that `.ci/run` made in a clean clone at commit
-c053895, with the TIA op-amp as Magic extracts it from its drawn layout and every other block as its schematic with
+749a615, with the TIA op-amp as Magic extracts it from its drawn layout and every other block as its schematic with
 estimated wire loads. Worst is over tt_1v20_27, ss_1v08_m40 and ff_1v32_85, with 8 fixed-seed mismatch samples a
 corner where the row has samples. That run ended SIGNOFF OPEN: everything that failed is on the open-items list,
 which holds only the two TIA op-amp gain rows, recorded as out of reach, and the stretch bandwidth. The three
@@ -100,9 +101,9 @@ The two TIA gain rows are unmet after three recorded attempts, each written up i
 row's `out_of_reach`, and they stay open. The IIP3 is the model's, whose nonlinearity is the op-amp's output stage
 alone, so the transistors' may be lower; no transistor two-tone run was made.
 
-Timings on this machine's 8 cores: `.ci/run` in a clean clone took 16.6 min in all, of which the spec rows of
-`signoff/keihold.toml` took 13.7 min and its three planted faults 2.4 min. In that clone afterwards,
-`make datasheet`, `make model CORNER=ss_1v08_m40` and `make layout` each ran and succeeded. `make corners` took
+Timings on this machine's 8 cores: `.ci/run` in a clean clone took 14.9 min in all, of which the spec rows of
+`signoff/keihold.toml` took 12.2 min and its three planted faults 2.3 min. In that clone afterwards,
+`make datasheet`, `make model CORNER=ff_1v32_85` and `make layout` each ran and succeeded. `make corners` took
 5.5 min with 8 runs at once (every row met at the six crossing corners, the stretch bandwidth aside; see Crossing
 corners), and `make mismatch` 53.7 min (every one of the 128 samples met its residual and flag rows, worst 3.13 mV;
 see Mismatch, with its histogram). Both sweeps ran at commit a3cbd89. The analog cells have not changed since; the
