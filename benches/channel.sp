@@ -4,7 +4,8 @@ keihold channel: cancellation, hold and a 100 kHz tone
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
-iref vdd ibias 10u
+vpref vdd vdd_ref 0
+iref vdd_ref ibias 10u
 
 * SOURCE
 * floating 10 mV offset, then a 1 mV tone from 65.5 us, 500 Ohm and 2 pF per side
@@ -38,12 +39,19 @@ let vd = v(outp) - v(outn)
 let loop = v(xdut.loop)
 let isrc = (v(srcp) - v(inp)) / 500
 let idd = -i(vdd)
+let idd_ref = i(vpref)
+let idd_bias = i(v.xdut.xcore.vpbias)
+let idd_tia = i(v.xdut.xcore.vptia)
+let idd_int = i(v.xdut.xcore.vpint)
+let idd_sw = i(v.xdut.xcore.vpsw)
+let idd_gm = i(v.xdut.xcore.vpgm)
+let idd_cmp = i(v.xdut.xcore.vpcmp)
 let supply = v(vdd)
 let vhold = v(xdut.hp) - v(xdut.hn)
 let vcm = v(xdut.xcore.vcm)
 let int_en = v(xdut.int_en)
 set wr_singlescale
 set wr_vecnames
-wrdata channel.dat vd loop isrc idd supply vhold vcm int_en
+wrdata channel.dat vd loop isrc idd supply vhold vcm int_en idd_ref idd_bias idd_tia idd_int idd_sw idd_gm idd_cmp
 .endc
 .end

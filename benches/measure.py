@@ -12,6 +12,7 @@ NOT_CANCELLED_US = 1000.0  # printed when the output never settles inside the ba
 NOT_SETTLED_US = 1000.0    # printed when a start-up settles away from the common-mode reference, or never
 START_BAND_V = 5e-3        # settling band of the start-up figures
 START_CM_ERROR_V = 10e-3   # largest distance of the settled output common mode from v(vcm)
+BLOCKS = ("ref", "bias", "tia", "int", "sw", "gm", "cmp")  # the bench current, then the probes of keihold_core
 
 
 class MeasureError(Exception):
@@ -161,7 +162,8 @@ def vcm_glitch(t, vcm, when):
 
 # TESTBENCHES
 def channel(folder):
-    w = load(os.path.join(folder, "channel.dat"), ["vd", "loop", "isrc", "idd", "supply", "vcm", "int_en"])
+    w = load(os.path.join(folder, "channel.dat"), ["vd", "loop", "isrc", "idd", "supply", "vcm", "int_en"]
+             + [f"idd_{block}" for block in BLOCKS])
     t, vd = w["time"], w["vd"]
     half = w["supply"][0] / 2
     closing = edge_time(t, w["loop"], half, rising=True)
@@ -169,6 +171,10 @@ def channel(folder):
     settled = cancel_time(t, vd, closing, opening)
     residual = window_mean(t, vd, opening + 3e-6, opening + 5e-6)
     current = window_mean(t, w["idd"], opening + 5e-6, opening + 9e-6)
+    blocks = {block: window_mean(t, w[f"idd_{block}"], opening + 5e-6, opening + 9e-6) for block in BLOCKS}
+    unprobed = current - sum(blocks.values())
+    if abs(unprobed) > 1e-6:
+        raise MeasureError(f"the block currents miss {unprobed * 1e6:.2f} uA of the supply current")
     tone = opening + 10e-6
     zt = gain_db(phasor(t, vd, 100e3, tone + 10e-6, tone + 30e-6),
                  phasor(t, w["isrc"], 100e3, tone + 10e-6, tone + 30e-6))
@@ -179,6 +185,7 @@ def channel(folder):
         "residual_signed_mv": residual * 1e3,
         "cancel_us": NOT_CANCELLED_US if settled is None else settled * 1e6,
         "idd_hold_ma": current * 1e3,
+        **{f"idd_{block}_ua": value * 1e6 for block, value in blocks.items()},
         "zt_db": zt,
         "loop_us": (opening - closing) * 1e6,
         "vcm_wake_step_mv": vcm_step(t, w["vcm"], wake) * 1e3,

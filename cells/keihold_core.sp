@@ -5,12 +5,21 @@
 * The TIA op-amp drives tiap and tian, the integrator op-amp iop and ion. Every parent joins them to outp, outn,
 * intp and intn, and the stability testbench breaks its loops there.
 
+* SUPPLY PROBES
+* 0 V sources, one for each block, from which a testbench reads that block's supply current
+vpbias vdd vdd_bias 0
+vptia vdd vdd_tia 0
+vpint vdd vdd_int 0
+vpsw vdd vdd_sw 0
+vpgm vdd vdd_gm 0
+vpcmp vdd vdd_cmp 0
+
 * BIAS
-xbias ibias vcm ib_tia ib_int ib_gm ib_cmp vdd vss bias
+xbias ibias vcm ib_tia ib_int ib_gm ib_cmp vdd_bias vss bias
 
 * TIA
 * inp drives the inverting input, so a current into inp lowers v(outp, outn)
-xtia inn inp tiap tian vcm ib_tia vdd vss tia_opamp
+xtia inn inp tiap tian vcm ib_tia vdd_tia vss tia_opamp
 * Rf: four 1.25 kOhm rppd units per side, the unit the comparator ladder copies
 xrfp1 outp rfp1 vss rppd w=2u l=9.4u b=0
 xrfp2 rfp1 rfp2 vss rppd w=2u l=9.4u b=0
@@ -42,7 +51,7 @@ xrin2 rin1 rin2 vss rppd w=0.5u l=134.6u b=0
 xrin3 rin2 rin3 vss rppd w=0.5u l=134.6u b=0
 xrin4 rin3 rin4 vss rppd w=0.5u l=134.6u b=0
 xrin5 rin4 sump vss rppd w=0.5u l=134.6u b=0
-xint sump sumn iop ion vcm ib_int int_en int_rst vdd vss int_opamp
+xint sump sumn iop ion vcm ib_int int_en int_rst vdd_int vss int_opamp
 xcip1 sumn intp cap_cmim w=57.7u l=57.7u
 xcip2 sumn intp cap_cmim w=57.7u l=57.7u
 xcin1 sump intn cap_cmim w=57.7u l=57.7u
@@ -53,7 +62,7 @@ Cw_intp intp vss 50f
 Cw_intn intn vss 50f
 
 * SAMPLE AND HOLD
-xsw intp intn hp hn loop vdd vss sample_switch
+xsw intp intn hp hn loop vdd_sw vss sample_switch
 * C_H: 20 pF per side at the gm gates, four plates each. The wider gm pair leaks about twice the current of the
 * first one at 85 C, and the larger C_H keeps the hold drift where it was.
 xchp1 hp vss cap_cmim w=57.7u l=57.7u
@@ -69,9 +78,9 @@ Cw_hn hn vss 50f
 
 * CORRECTION
 * a positive v(hp, hn) drives current into inn and out of inp, against the offset that raised it
-xgm hp hn inn inp vcm ib_gm vdd vss gm
+xgm hp hn inn inp vcm ib_gm vdd_gm vss gm
 
 * WINDOW COMPARATOR
-xcmp outp outn cmp_en strobe hi lo ib_cmp vdd vss window_comp
+xcmp outp outn cmp_en strobe hi lo ib_cmp vdd_cmp vss window_comp
 
 .ends keihold_core

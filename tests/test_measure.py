@@ -100,6 +100,14 @@ def integrator_power(t, wake_step, hold_step):
     return {"vcm": vcm, "int_en": int_en}
 
 
+BLOCK_SHARES = {"ref": 0.01, "bias": 0.04, "tia": 0.7, "int": 0.0, "sw": 0.01, "gm": 0.14, "cmp": 0.1}
+
+
+def block_currents(t, total):
+    """Unequal supply currents of the core's blocks that add up to the total."""
+    return {f"idd_{block}": np.full_like(t, share * total) for block, share in BLOCK_SHARES.items()}
+
+
 def test_channel_figures_from_known_waveform(tmp_path):
     t, v, closing, opening = decay(3.5e-6, -100, 2.0, closing=7.5e-6, opening=55.5e-6, points=40001)
     t = np.linspace(0, 100e-6, 40001)
@@ -111,7 +119,8 @@ def test_channel_figures_from_known_waveform(tmp_path):
     loop = np.where((t >= closing) & (t < opening), 1.2, 0.0)
     idd = np.full_like(t, 0.6e-3)
     write(tmp_path / "channel.dat", {"time": t, "vd": v, "loop": loop, "isrc": isrc, "idd": idd,
-                                     "supply": np.full_like(t, 1.2), **integrator_power(t, 3e-3, -2e-3)})
+                                     "supply": np.full_like(t, 1.2), **integrator_power(t, 3e-3, -2e-3),
+                                     **block_currents(t, 0.6e-3)})
     figures = measure.channel(str(tmp_path))
     assert figures["vcm_wake_step_mv"] == pytest.approx(3.0, rel=1e-3)
     assert figures["vcm_hold_step_mv"] == pytest.approx(-2.0, rel=1e-3)
@@ -119,7 +128,22 @@ def test_channel_figures_from_known_waveform(tmp_path):
     assert figures["residual_mv"] == pytest.approx(2.0, rel=1e-2)
     assert figures["cancel_us"] == pytest.approx(3.5 * math.log(102 / 7), rel=1e-2)
     assert figures["idd_hold_ma"] == pytest.approx(0.6, rel=1e-3)
+    assert figures["idd_tia_ua"] == pytest.approx(420.0, rel=1e-3)
+    assert figures["idd_gm_ua"] == pytest.approx(84.0, rel=1e-3)
+    assert figures["idd_cmp_ua"] == pytest.approx(60.0, rel=1e-3)
     assert figures["zt_db"] == pytest.approx(80.0, abs=0.05)
+
+
+def test_block_currents_that_miss_the_total_fail(tmp_path):
+    t = np.linspace(0, 100e-6, 4001)
+    loop = np.where((t >= 7.5e-6) & (t < 55.5e-6), 1.2, 0.0)
+    blocks = block_currents(t, 0.6e-3)
+    blocks["idd_tia"] = blocks["idd_tia"] - 10e-6
+    write(tmp_path / "channel.dat", {"time": t, "vd": np.zeros_like(t), "loop": loop, "isrc": np.zeros_like(t),
+                                     "idd": np.full_like(t, 0.6e-3), "supply": np.full_like(t, 1.2),
+                                     **integrator_power(t, 0.0, 0.0), **blocks})
+    with pytest.raises(measure.MeasureError):
+        measure.channel(str(tmp_path))
 
 
 def test_negative_residual_is_reported_as_magnitude(tmp_path):
@@ -132,7 +156,7 @@ def test_negative_residual_is_reported_as_magnitude(tmp_path):
     v = v + np.where(tone, -10e-3 * np.sin(2 * math.pi * 100e3 * t), 0.0)
     write(tmp_path / "channel.dat", {"time": t, "vd": v, "loop": loop, "isrc": isrc,
                                      "idd": np.full_like(t, 1e-3), "supply": np.full_like(t, 1.2),
-                                     **integrator_power(t, -1e-3, 1e-3)})
+                                     **integrator_power(t, -1e-3, 1e-3), **block_currents(t, 1e-3)})
     figures = measure.channel(str(tmp_path))
     assert figures["residual_mv"] == pytest.approx(9.0, rel=1e-3)
     assert figures["residual_signed_mv"] == pytest.approx(-9.0, rel=1e-3)
