@@ -12,6 +12,9 @@ NOT_CANCELLED_US = 1000.0  # printed when the output never settles inside the ba
 NOT_SETTLED_US = 1000.0    # printed when a start-up settles away from the common-mode reference, or never
 START_BAND_V = 5e-3        # settling band of the start-up figures
 START_CM_ERROR_V = 10e-3   # largest distance of the settled output common mode from v(vcm)
+SWING_FREQUENCY = 100e3
+SWING_SETTLE_PERIODS = 1   # periods left out after each amplitude step
+COMPRESSION_DB = 1.0
 
 
 class MeasureError(Exception):
@@ -99,8 +102,11 @@ def cancel_time(t, v, closing, opening, band=BAND_V):
     return max(last) - closing
 
 
-def phasor(t, x, frequency, start, stop):
-    """Complex amplitude of x at one frequency, by a least-squares fit over whole periods."""
+def phasor(t, x, frequency, start, stop, ramp=True):
+    """Complex amplitude of x at one frequency, by a least-squares fit over whole periods.
+
+    The fit takes out an offset and, with ramp, a linear drift. The ramp is not orthogonal to the harmonics, so a
+    distorted waveform needs ramp=False, which gives the Fourier coefficient."""
     periods = math.floor((stop - start) * frequency + 1e-9)
     if periods < 1:
         raise MeasureError("the tone window holds less than one period")
@@ -110,8 +116,8 @@ def phasor(t, x, frequency, start, stop):
     grid = np.linspace(start, stop, 64 * periods, endpoint=False)
     values = np.interp(grid, t, x)
     phase = 2 * math.pi * frequency * grid
-    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(grid), grid - start])
-    (a, b, _, _), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    columns = [np.cos(phase), np.sin(phase), np.ones_like(grid)] + ([grid - start] if ramp else [])
+    (a, b, *_), *_ = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)
     return complex(a, -b)
 
 
@@ -157,6 +163,37 @@ def vcm_glitch(t, vcm, when):
     inside = (t >= when) & (t <= when + 8.5e-6)
     excursion = vcm[inside] - before
     return float(excursion[np.argmax(np.abs(excursion))])
+
+
+def plateaus(t, drive):
+    """Spans of constant drive as (start, stop, level), split where the drive steps.
+
+    A step may fall between two samples or span a few; its time is where the drive crosses halfway."""
+    tolerance = 1e-6 * float(np.max(np.abs(drive)))
+    if tolerance == 0:
+        raise MeasureError("the drive is zero throughout")
+    changing = np.nonzero(np.abs(np.diff(drive)) > tolerance)[0]
+    groups = np.split(changing, np.nonzero(np.diff(changing) > 1)[0] + 1) if changing.size else []
+    edges = []
+    for group in groups:
+        first, last = group[0], group[-1] + 1
+        edges.append(crossings(t[first:last + 1], drive[first:last + 1], (drive[first] + drive[last]) / 2)[0])
+    bounds = [float(t[0])] + edges + [float(t[-1])]
+    return [(start, stop, float(np.median(drive[(t > start) & (t < stop)])))
+            for start, stop in zip(bounds, bounds[1:])]
+
+
+def compression_point(inputs, outputs, compression=COMPRESSION_DB):
+    """Output amplitude at which the gain has fallen by compression dB below the first level's, interpolated
+    linearly between levels. Returns (amplitude, True), or (largest amplitude, False) when no level compresses
+    that far."""
+    gains = [output / current for current, output in zip(inputs, outputs)]
+    loss = [20 * math.log10(gains[0] / gain) for gain in gains]
+    for k in range(1, len(loss)):
+        if loss[k] >= compression:
+            share = (compression - loss[k - 1]) / (loss[k] - loss[k - 1])
+            return outputs[k - 1] + share * (outputs[k] - outputs[k - 1]), True
+    return max(outputs), False
 
 
 # TESTBENCHES
@@ -334,7 +371,44 @@ def noise(folder):
     return figures
 
 
-BENCHES = {"channel": channel, "drift": drift, "flag": flag, "startup": startup, "noise": noise}
+def swing(folder):
+    """Fundamental of the output and of the input current at each drive level, and the 1 dB compression point.
+
+    out_peak_v is the largest |v(outp, outn)| of the measured periods, where the peaks flatten."""
+    w = load(os.path.join(folder, "swing.dat"), ["vd", "isrc", "drive"])
+    t = w["time"]
+    levels = plateaus(t, w["drive"])
+    if len(levels) < 3:
+        raise MeasureError(f"{len(levels)} drive levels, at least 3 needed")
+    if any(later[2] <= earlier[2] for earlier, later in zip(levels, levels[1:])) or levels[0][2] <= 0:
+        raise MeasureError("the drive levels do not rise")
+    inputs, outputs, peaks = [], [], []
+    for start, stop, _ in levels:
+        periods = (stop - start) * SWING_FREQUENCY
+        whole = round(periods)
+        if abs(periods - whole) > 0.05 or whole <= SWING_SETTLE_PERIODS:
+            raise MeasureError(f"the level from {start:g} s lasts {periods:.3f} periods")
+        # anchored at the end, so the window ends on the step and not past the run
+        first = stop - (whole - SWING_SETTLE_PERIODS) / SWING_FREQUENCY
+        inputs.append(abs(phasor(t, w["isrc"], SWING_FREQUENCY, first, stop, ramp=False)))
+        outputs.append(abs(phasor(t, w["vd"], SWING_FREQUENCY, first, stop, ramp=False)))
+        peaks.append(float(np.max(np.abs(w["vd"][(t >= first) & (t <= stop)]))))
+    if min(inputs) == 0 or min(outputs) == 0:
+        raise MeasureError("no tone at a drive level")
+    # With no level compressed by 1 dB, out_1db_vpk is out_max_vpk, a lower bound.
+    out_1db, _ = compression_point(inputs, outputs)
+    gains = [output / current for current, output in zip(inputs, outputs)]
+    return {
+        "out_1db_vpk": out_1db,
+        "out_max_vpk": max(outputs),
+        "out_peak_v": max(peaks),
+        "zt_small_db": 20 * math.log10(gains[0]),
+        "compression_largest_db": 20 * math.log10(gains[0] / gains[-1]),
+        "in_largest_ua": inputs[-1] * 1e6,
+    }
+
+
+BENCHES = {"channel": channel, "drift": drift, "flag": flag, "startup": startup, "noise": noise, "swing": swing}
 
 
 def main(argv):
