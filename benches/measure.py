@@ -15,6 +15,7 @@ START_CM_ERROR_V = 10e-3   # largest distance of the settled output common mode 
 SWING_FREQUENCY = 100e3
 SWING_SETTLE_PERIODS = 1   # periods left out after each amplitude step
 COMPRESSION_DB = 1.0
+PSRR_FREQUENCIES = (("100k", 100e3), ("1m", 1e6))
 
 
 class MeasureError(Exception):
@@ -408,7 +409,28 @@ def swing(folder):
     }
 
 
-BENCHES = {"channel": channel, "drift": drift, "flag": flag, "startup": startup, "noise": noise, "swing": swing}
+def psrr(folder):
+    """Supply ripple over the differential output, and output common mode over the supply ripple, in dB."""
+    w = load(os.path.join(folder, "psrr.dat"), ["dm", "cm", "ripple"], scale="frequency")
+    figures = {}
+    for name, frequency in PSRR_FREQUENCIES:
+        rows = np.nonzero(np.isclose(w["frequency"], frequency, rtol=1e-6, atol=0))[0]
+        if rows.size != 1:
+            raise MeasureError(f"{rows.size} points at {frequency:g} Hz")
+        ripple, dm, cm = (float(w[column][rows[0]]) for column in ("ripple", "dm", "cm"))
+        if not ripple > 0:
+            raise MeasureError(f"no supply ripple at {frequency:g} Hz")
+        if not dm > 0 or not cm > 0:
+            raise MeasureError(f"no output ripple at {frequency:g} Hz, so no ratio can be taken")
+        figures[f"psrr_dm_{name}_db"] = 20 * math.log10(ripple / dm)
+        figures[f"cm_{name}_db"] = 20 * math.log10(cm / ripple)
+    figures["psrr_dm_db"] = min(figures[f"psrr_dm_{name}_db"] for name, _ in PSRR_FREQUENCIES)
+    figures["cm_gain_db"] = max(figures[f"cm_{name}_db"] for name, _ in PSRR_FREQUENCIES)
+    return figures
+
+
+BENCHES = {"channel": channel, "drift": drift, "flag": flag, "startup": startup, "noise": noise, "swing": swing,
+           "psrr": psrr}
 
 
 def main(argv):

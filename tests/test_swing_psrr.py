@@ -175,6 +175,70 @@ def test_swing_missing_or_garbled_file_fails(tmp_path):
         measure.swing(str(tmp_path))
 
 
+# SUPPLY REJECTION
+def sweep(dm, cm, ripple=1.0):
+    """Ten points from 100 kHz to 1 MHz, dm and cm given at the two ends and geometric between."""
+    frequency = np.linspace(100e3, 1e6, 10)
+    share = np.linspace(0, 1, 10)
+    return {"frequency": frequency, "dm": dm[0] * (dm[1] / dm[0]) ** share, "cm": cm[0] * (cm[1] / cm[0]) ** share,
+            "ripple": np.full(10, ripple)}
+
+
+def test_psrr_known_values_both_orders(tmp_path):
+    write(tmp_path / "psrr.dat", sweep((1e-4, 1e-3), (0.5, 2.0)))
+    figures = measure.psrr(str(tmp_path))
+    assert figures["psrr_dm_100k_db"] == pytest.approx(80.0, abs=1e-6)
+    assert figures["psrr_dm_1m_db"] == pytest.approx(60.0, abs=1e-6)
+    assert figures["psrr_dm_db"] == pytest.approx(60.0, abs=1e-6)
+    assert figures["cm_100k_db"] == pytest.approx(-6.0206, abs=1e-3)
+    assert figures["cm_gain_db"] == pytest.approx(6.0206, abs=1e-3)
+
+    write(tmp_path / "psrr.dat", sweep((1e-3, 1e-4), (2.0, 0.5)))
+    figures = measure.psrr(str(tmp_path))
+    assert figures["psrr_dm_db"] == pytest.approx(60.0, abs=1e-6)
+    assert figures["psrr_dm_1m_db"] == pytest.approx(80.0, abs=1e-6)
+    assert figures["cm_gain_db"] == pytest.approx(6.0206, abs=1e-3)
+    assert figures["cm_1m_db"] == pytest.approx(-6.0206, abs=1e-3)
+
+
+def test_psrr_scales_with_ripple(tmp_path):
+    write(tmp_path / "psrr.dat", sweep((5e-5, 5e-4), (0.25, 0.25), ripple=0.5))
+    figures = measure.psrr(str(tmp_path))
+    assert figures["psrr_dm_db"] == pytest.approx(60.0, abs=1e-6)
+    assert figures["cm_gain_db"] == pytest.approx(-6.0206, abs=1e-3)
+
+
+def test_psrr_missing_frequency_fails(tmp_path):
+    columns = sweep((1e-4, 1e-3), (0.5, 0.5))
+    columns = {name: values[:-1] for name, values in columns.items()}
+    write(tmp_path / "psrr.dat", columns)
+    with pytest.raises(measure.MeasureError, match="1e\\+06"):
+        measure.psrr(str(tmp_path))
+
+
+@pytest.mark.parametrize("column", ["dm", "cm", "ripple"])
+def test_psrr_zero_column_fails(tmp_path, column):
+    columns = sweep((1e-4, 1e-3), (0.5, 0.5))
+    columns[column] = np.zeros(10)
+    write(tmp_path / "psrr.dat", columns)
+    with pytest.raises(measure.MeasureError):
+        measure.psrr(str(tmp_path))
+
+
+def test_psrr_missing_or_garbled_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.psrr(str(tmp_path))
+    (tmp_path / "psrr.dat").write_text("frequency dm cm ripple\n1e5 1e-4 0.5 1\n1e6 x 0.5 1\n")
+    with pytest.raises(measure.MeasureError):
+        measure.psrr(str(tmp_path))
+    columns = sweep((1e-4, 1e-3), (0.5, 0.5))
+    columns["time"] = columns.pop("frequency")
+    write(tmp_path / "psrr.dat", {"time": columns.pop("time"), **columns})
+    with pytest.raises(measure.MeasureError, match="not frequency"):
+        measure.psrr(str(tmp_path))
+
+
 def test_cli_fails_without_waveforms(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure.py", "swing"]) == 1
+    assert measure.main(["measure.py", "psrr"]) == 1
