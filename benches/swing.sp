@@ -8,10 +8,10 @@ iref vdd ibias 10u
 * SOURCE
 * Floating 100 kHz tone, 500 Ohm and 2 pF per side, no offset. Its amplitude steps every two periods, at a zero
 * crossing of the tone, from 10 mV (10 uA into the virtual grounds) to 400 mV, far past clipping at every corner.
-* Once the output clips, the inputs leave virtual ground and the current grows slowly, so the 1 dB point of
-* v(outp, outn) over the current lies well past the first flattening of the peaks. There the output is nearly a
-* square wave, whose fundamental exceeds its peak by up to 4/pi. The last point of the envelope lies past the run,
-* because pwl extends its last segment.
+* The gain is taken against the source's short-circuit current, emf over 1 kOhm. Once the output clips the inputs
+* leave virtual ground and the current that actually flows grows slowly, so a gain taken against it would reach
+* 1 dB only deep in clipping. The last point of the envelope lies past the run, because pwl extends its last
+* segment.
 benv env 0 v = pwl(time,
 + 0, 10m, 20u, 10m, 20.001u, 40m, 40u, 40m, 40.001u, 60m, 60u, 60m, 60.001u, 70m, 80u, 70m, 80.001u, 80m,
 + 100u, 80m, 100.001u, 90m, 120u, 90m, 120.001u, 100m, 140u, 100m, 140.001u, 115m, 160u, 115m, 160.001u, 130m,
@@ -46,12 +46,16 @@ xcore inp inn outp outn outp outn intp intn intp intn ibias int_en int_rst loop 
 lhp hp xcore.vcm 1g
 lhn hn xcore.vcm 1g
 
-.save v(outp) v(outn) v(srcp) v(inp) v(env)
+* The integrator is off and its summing nodes have no DC path, so 1 TOhm on every node keeps the operating point
+* solvable.
+.option rshunt=1e12
+
+.save v(outp) v(outn) v(srcp) v(srcn) v(env)
 
 .control
 tran 50n 340u 0 50n
 let vd = v(outp) - v(outn)
-let isrc = (v(srcp) - v(inp)) / 500
+let isrc = (v(srcp) - v(srcn)) / 1000
 let drive = v(env)
 set wr_singlescale
 set wr_vecnames
