@@ -4,7 +4,8 @@ Design review of the keihold plan
 We keep here the faults that reviews found in the plan before design, and what covers each in this project. D1 to
 D10 come from the first review (the design review of the plan, its table of faults). D11 and D12 come from a second
 reading of the plan and the specification. D13 to D22 come from the review of the first channel, and D23 to D27
-from the review of the revised plan. Severity is the reviewers'. "Pending" means the covering test is listed in
+from the review of the revised plan. D32 onwards come from the review of the whole built channel. Severity is the
+reviewers'. "Pending" means the covering test is listed in
 ``signoff/pending`` and not built yet.
 
 .. list-table::
@@ -225,3 +226,30 @@ from the review of the revised plan. Severity is the reviewers'. "Pending" means
      - ``stability_tia_cm`` row, on the extracted op-amp at the three corners. ``make corners`` does not run the
        stability testbench; one ``signoff sim`` of it at the crossing corner ss_1v08_85
        (commit a95e85b, extracted op-amp) gave 65.5 deg.
+   * - D32
+     - medium
+     - The TIA output devices (45/1 um) take their gate from the Vgs of 3 um first-stage loads, so their current
+       follows the corner, and the hold current is 0.95 mA at ff_1v32_85 against 0.78 at tt.
+     - Pending. The channel testbench now prints the supply current of each block beside idd_hold_ma, read from 0 V
+       probes on each block's supply in ``keihold_core``, and checks that they add up to the total. A class-AB
+       op-amp whose output current is a fixed multiple of its tail is designed on its schematic and not yet drawn.
+     - ``hold_current_all_corners`` row of the project, at the three corners, listed in ``signoff/pending`` with
+       0.951 mA at ff_1v32_85.
+   * - D34, D42
+     - medium
+     - The TIA op-amp's MIM and rppd rows are not mirrored, and no testbench showed the channel's supply rejection,
+       differential or common mode.
+     - The ``psrr`` testbench puts a ripple on vdd of the held channel at 100 kHz and 1 MHz and prints the ratio of
+       ripple to differential output and the output common mode over the ripple. The hold nodes reach vcm through
+       1 GH for the operating point and float in AC, so the open switches and the gm gates still carry the ripple.
+       The mirrored layout is pending with the class-AB op-amp.
+     - ``psrr_dm`` (at least 60 dB, no mismatch), ``psrr_dm_mismatch`` (at least 40 dB in each of 8 samples) and
+       ``psrr_cm`` (at most 0 dB) rows of the project, at the three corners.
+   * - D37
+     - low
+     - No output swing was stated. At ss_1v08_m40 the output clips near 0.62 V a side of peak difference.
+     - The ``swing`` testbench steps a 100 kHz tone on the held channel from 10 to 400 mV of emf and takes the gain
+       against the source's short-circuit current, emf over 1 kOhm, so compression shows where the output clips and
+       not where the inputs leave virtual ground. It prints the output amplitude at 1 dB of compression.
+     - ``output_swing`` row of the project (at least 0.4 V peak differential) at the three corners. Tests with
+       known compressions in ``tests/test_swing_psrr.py``.
