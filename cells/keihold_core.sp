@@ -10,7 +10,8 @@ xbias ibias vcm ib_tia ib_int ib_gm ib_cmp vdd vss bias
 
 * TIA
 * inp drives the inverting input, so a current into inp lowers v(outp, outn)
-xtia inn inp tiap tian vcm ib_tia vdd vss tia_opamp
+* hb low until the bandwidth code drives it
+xtia inn inp tiap tian vcm ib_tia vss vdd vss tia_opamp
 * Rf: four 1.25 kOhm rppd units per side, the unit the comparator ladder copies
 xrfp1 outp rfp1 vss rppd w=2u l=9.4u b=0
 xrfp2 rfp1 rfp2 vss rppd w=2u l=9.4u b=0
