@@ -205,51 +205,59 @@ def columns(cell, layer):
 # CHANNELS
 class Channel:
     """M2 tracks above a row, onto which the row's risers drop. A side pair whose nets keep to their own halves
-    shares one track, the n net left of the axis and the p net right of it."""
+    shares one track, the n net left of the axis and the p net right of it. A net may have two tracks; its risers
+    reach the upper one and take a via on each."""
 
     def __init__(self, bottom, keys):
         self.y = {}
         for k, key in enumerate(keys):
             for net in (key if isinstance(key, tuple) else (key,)):
-                self.y[net] = bottom + TRACK * (k + 0.5)
+                self.y.setdefault(net, []).append(bottom + TRACK * (k + 0.5))
         self.top = bottom + TRACK * len(keys)
         self.span = {}
         CHANNELS.append(self)
 
     def __getitem__(self, net):
-        return self.y[net]
+        return max(self.y[net])
 
     def tap(self, net, x, layer=M1):
         low, high = self.span.get(net, (SIDE * x, SIDE * x))
         self.span[net] = (min(low, SIDE * x), max(high, SIDE * x))
-        (via1 if layer == M1 else via2)(x, self.y[net])
+        for y in self.y[net]:
+            (via1 if layer == M1 else via2)(x, y)
 
     def draw(self, trunks):
         for net, x in trunks.items():
             if net in self.span:
                 low, high = self.span[net]
                 self.span[net] = (min(low, x), max(high, x))
-                via2(x, self.y[net])
+                for y in self.y[net]:
+                    via2(x, y)
         for first, second in SIDES:
             if first in self.span and second in self.span:
                 low = min(self.span[first][0], -self.span[second][1])
                 high = max(self.span[first][1], -self.span[second][0])
                 self.span[first], self.span[second] = (low, high), (-high, -low)
         for net, (low, high) in self.span.items():
-            box(M2, low - 0.15, self.y[net] - WIDE / 2, high + 0.15, self.y[net] + WIDE / 2)
+            for y in self.y[net]:
+                box(M2, low - 0.15, y - WIDE / 2, high + 0.15, y + WIDE / 2)
 
 
 CHANNELS = []
 
 
 def keys(nets_used, tie, crossing):
-    """Track order of a channel: shared nets and side pairs on one track each, then the tie, then the side pairs
-    in the crossing set, on a track a net, kept next to each other and away from the shared nets."""
+    """Track order of a channel: shared nets and side pairs on one track each, then the tie. Side pairs in the
+    crossing set take a track a net, n nets up and p nets back down between the tie and a second tie track, so
+    that each net of a pair has its twin's neighbours and none of them is a shared net."""
     split = [pair for pair in SIDES if set(pair) & crossing and set(pair) & nets_used]
     single = sorted(nets_used - {tie} - set(TWIN))
     joined = [pair for pair in SIDES if pair not in split and set(pair) & nets_used]
     order = sorted(single + joined, key=lambda key: key if isinstance(key, str) else key[0])
-    return order + ([tie] if tie else []) + [net for pair in split for net in pair if net in nets_used]
+    order += [tie] if tie else []
+    if split:
+        order += [n for n, _ in split] + [p for _, p in reversed(split)] + [tie]
+    return order
 
 
 # TRANSISTORS
@@ -486,7 +494,7 @@ def trunks():
         x[first], x[second] = -edge - k * TRUNK, edge + k * TRUNK
     foot = outline.bottom - 1.5
     for net in needed:
-        ys = [channel[net] for channel in seen[net]]
+        ys = [y for channel in seen[net] for y in channel.y[net]]
         low = foot if net in PORTS else min(ys)
         box(M3, x[net] - WIDE / 2, low - 0.15, x[net] + WIDE / 2, max(ys) + 0.15)
         if net in PORTS:
