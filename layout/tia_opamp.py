@@ -71,12 +71,12 @@ WIDE = 0.3          # M2 track and M3 trunk width
 SEGMENT = 120.0     # longest rppd bar; longer resistors are drawn as series bars
 SIDES = (("inn", "inp"), ("x1n", "x1p"), ("outn", "outp"), ("pgn", "pgp"), ("zn", "zp"))
 TWIN = {net: other for first, second in SIDES for net, other in ((first, second), (second, first))}
-LEFT = {first for first, _ in SIDES}
+LEFT = {first for first, _ in SIDES}    # the n nets, drawn left of the axis
 
 
 # NETLIST
 def schematic():
-    """Devices of the subcircuit as name: (model, nets)."""
+    """Devices of the subcircuit as name: (model, nets, parameters as written)."""
     devices = {}
     lines = []
     with open(SCHEMATIC) as handle:
@@ -90,7 +90,7 @@ def schematic():
         words = line.lower().split()
         if not words[0].startswith("x"):
             continue
-        values = {key: microns(value) for key, value in (word.split("=") for word in words if "=" in word)}
+        values = dict(word.split("=") for word in words if "=" in word)
         nets = [word for word in words[1:] if "=" not in word]
         devices[words[0]] = (nets[-1], nets[:-1], values)
     return devices
@@ -113,9 +113,9 @@ def sizes():
     for name in sorted(set(table) ^ set(DEVICES)):
         sys.exit(f"tia_opamp.py: {name} is in only one of the size table and the schematic")
     for name, size in table.items():
-        values = dict(DEVICES[name][2], ng=DEVICES[name][2].get("ng", 1e6) / 1e6)
+        values = DEVICES[name][2]
         drawn = dict(zip(("w", "l", "ng"), size))
-        wanted = {key: values[key] for key in drawn}
+        wanted = {key: int(values.get(key, 1)) if key == "ng" else microns(values[key]) for key in drawn}
         if any(abs(drawn[key] - wanted[key]) > 1e-6 * max(1.0, wanted[key]) for key in drawn):
             sys.exit(f"tia_opamp.py: {name} is {wanted} in the schematic and {drawn} in the size table")
     return table
