@@ -261,10 +261,13 @@ def keys(nets_used, tie, crossing):
 
 
 # TRANSISTORS
-def footprint(name):
+def transistor(name):
     w, l, fingers = SIZE[name]
-    cell = pcell("pmos" if model(name).endswith("pmos") else "nmos", {"w": um(w), "l": um(l), "ng": fingers})
-    return columns(cell, POLY)[-1][1] + 1.7
+    return pcell("pmos" if model(name).endswith("pmos") else "nmos", {"w": um(w), "l": um(l), "ng": fingers})
+
+
+def footprint(name):
+    return columns(transistor(name), POLY)[-1][1] + 1.7
 
 
 def mos(name, x, y, channel, tie):
@@ -274,8 +277,8 @@ def mos(name, x, y, channel, tie):
     drain, gate, source, bulk = nets(name)
     if bulk != tie:
         sys.exit(f"tia_opamp.py: {name} has its bulk on {bulk}, not on its tie {tie}")
-    w, l, fingers = SIZE[name]
-    cell = place("pmos" if model(name).endswith("pmos") else "nmos", {"w": um(w), "l": um(l), "ng": fingers}, x, y)
+    cell = transistor(name)
+    insert(cell, x, y)
     strips, gates = columns(cell, M1), columns(cell, POLY)
     height = finger(name)
     for k, (left, right) in enumerate(strips):
