@@ -43,6 +43,10 @@ lhn hn xcore.vcm 1g
 
 .save v(outp) v(outn) v(vdd)
 
+* SPARSE 1.3, not the configuration's KLU, under which the held channel's operating point failed to converge. The last
+* .option line wins.
+.option sparse
+
 .control
 * OPERATING POINT
 op

@@ -46,7 +46,8 @@ ibin 0 dm_intn dc 0 ac 0 180
 * T = Z_dead / Z - 1. Z is the common-mode impedance at the loop's output pins, and Z_dead the same with 1 F on the
 * nodes through which the cell's CMFB acts (reached by their flattened names), which kills the loop in AC and leaves
 * the operating point alone. Shorting the port opens the loop, so the formula needs no second return ratio. The TIA's
-* CMFB acts only through the gate line of its output-stage loads (pcm), which also carries the replica bias.
+* CMFB acts through its error pair's output (na), which drives half of the first stage's loads and, through pcm, the
+* output PMOS, so 1 F there breaks every CMFB path.
 xsl_cm cm_inp cm_inn cm_outp cm_outn cm_ibias vdd source_load
 xcm cm_inp cm_inn cm_outp cm_outn cm_outp cm_outn cm_intp cm_intn cm_intp cm_intn cm_ibias vdd 0 vdd 0 0 cm_hi cm_lo
 + cm_hp cm_hn vdd 0 keihold_core
@@ -56,9 +57,47 @@ iicp 0 cm_intp dc 0 ac 0
 iicn 0 cm_intn dc 0 ac 0
 igcp 0 cm_inn dc 0 ac 0
 igcn 0 cm_inp dc 0 ac 0
-cktia xcm.xtia.pcm 0 1e-18
+cktia xcm.xtia.na 0 1e-18
 ckint xcm.xint.ncm 0 1e-18
 ckgm xcm.xgm.ncm 0 1e-18
+
+* TIA IN THE BANDWIDTH MODES
+* The op-amp alone with the core's Rf, and Cf of 2 pF (widest mode, high bias) or 42 pF (narrowest mode, normal
+* bias), each with the 2 pF source alone and with 500 Ohm per side. Cf is ideal here, and the gm cell's output is
+* left off, since the bandwidth array is not built yet. The break sits at the op-amp's outputs, as for the core.
+.subckt tia_mode inp inn outp outn vcm ib hb vdd params: cf=2p rs=500
+rsrcp srcp inp {rs}
+rsrcn srcn inn {rs}
+vsrc srcp srcn dc 0
+cinp inp 0 2p
+cinn inn 0 2p
+xrfp1 outp rfp1 0 rppd w=2u l=9.4u b=0
+xrfp2 rfp1 rfp2 0 rppd w=2u l=9.4u b=0
+xrfp3 rfp2 rfp3 0 rppd w=2u l=9.4u b=0
+xrfp4 rfp3 inp 0 rppd w=2u l=9.4u b=0
+xrfn1 outn rfn1 0 rppd w=2u l=9.4u b=0
+xrfn2 rfn1 rfn2 0 rppd w=2u l=9.4u b=0
+xrfn3 rfn2 rfn3 0 rppd w=2u l=9.4u b=0
+xrfn4 rfn3 inn 0 rppd w=2u l=9.4u b=0
+cfp outp inp {cf}
+cfn outn inn {cf}
+coutp outp 0 1p
+coutn outn 0 1p
+rload outp outn 20k
+rintp outp vcm 350k
+rintn outn vcm 350k
+xtia inn inp tiap tian vcm ib hb vdd 0 tia_opamp
+vbtp outp tiap dc 0 ac 0
+vbtn outn tian dc 0 ac 0 180
+ibtp 0 outp dc 0 ac 0
+ibtn 0 outn dc 0 ac 0 180
+.ends tia_mode
+iref_md vdd md_ibias 10u
+xbias_md md_ibias md_vcm md_ib1 md_ib2 md_ib3 md_ib4 vdd 0 bias
+xmode_wide md_wp md_wn md_wop md_won md_vcm md_ib1 vdd vdd tia_mode cf=2p rs=1e12
+xmode_wide_rs md_wrp md_wrn md_wrop md_wron md_vcm md_ib2 vdd vdd tia_mode cf=2p rs=500
+xmode_narrow md_np md_nn md_nop md_non md_vcm md_ib3 0 vdd tia_mode cf=42p rs=1e12
+xmode_narrow_rs md_nrp md_nrn md_nrop md_nron md_vcm md_ib4 0 vdd tia_mode cf=42p rs=500
 
 * OFFSET-CANCELLATION LOOP
 * Real core with the sample switch open and the integrator on. The bench drives hp and hn, and T = -v(int) / v(h).
@@ -145,6 +184,22 @@ alter @igcn[acmag] = 0
 alter @vdcp[acmag] = 1
 alter @vdcn[acmag] = 1
 ac dec 40 10 1g
+alter @vdcp[acmag] = 0
+alter @vdcn[acmag] = 0
+
+* TIA IN THE BANDWIDTH MODES, VOLTAGE THEN CURRENT
+foreach mode wide wide_rs narrow narrow_rs
+  alter @v.xmode_{$mode}.vbtp[acmag] = 1
+  alter @v.xmode_{$mode}.vbtn[acmag] = 1
+  ac dec 40 10 1g
+  alter @v.xmode_{$mode}.vbtp[acmag] = 0
+  alter @v.xmode_{$mode}.vbtn[acmag] = 0
+  alter @i.xmode_{$mode}.ibtp[acmag] = 1
+  alter @i.xmode_{$mode}.ibtn[acmag] = 1
+  ac dec 40 10 1g
+  alter @i.xmode_{$mode}.ibtp[acmag] = 0
+  alter @i.xmode_{$mode}.ibtn[acmag] = 0
+end
 
 * LOOP GAINS
 * Tian per side: tv = -v(pin) / v(net) under voltage injection, ti = -i(pin) / i(net) under current injection
@@ -164,6 +219,30 @@ let t_tia_cm = (ac6.v(cm_outp) + ac6.v(cm_outn)) / (ac5.v(cm_outp) + ac5.v(cm_ou
 let t_int_cm = (ac8.v(cm_intp) + ac8.v(cm_intn)) / (ac7.v(cm_intp) + ac7.v(cm_intn)) - 1
 let t_gm_cm = (ac10.v(cm_inp) + ac10.v(cm_inn)) / (ac9.v(cm_inp) + ac9.v(cm_inn)) - 1
 let t_dcoc = -(ac11.v(dc_intp) - ac11.v(dc_intn)) / (ac11.v(dc_hp) - ac11.v(dc_hn))
+let vnet = (ac12.v(md_wop) - ac12.v(md_won)) / 2
+let ipin = (ac13.i(v.xmode_wide.vbtn) - ac13.i(v.xmode_wide.vbtp)) / 2
+let tv = (1 - vnet) / vnet
+let ti = -ipin / (1 + ipin)
+let t_wide = (tv * ti - 1) / (tv + ti + 2)
+let a_wide = t_wide * (ac12.v(md_wop) - ac12.v(md_won)) / (ac12.v(md_wn) - ac12.v(md_wp))
+let vnet = (ac14.v(md_wrop) - ac14.v(md_wron)) / 2
+let ipin = (ac15.i(v.xmode_wide_rs.vbtn) - ac15.i(v.xmode_wide_rs.vbtp)) / 2
+let tv = (1 - vnet) / vnet
+let ti = -ipin / (1 + ipin)
+let t_wide_rs = (tv * ti - 1) / (tv + ti + 2)
+let a_wide_rs = t_wide_rs * (ac14.v(md_wrop) - ac14.v(md_wron)) / (ac14.v(md_wrn) - ac14.v(md_wrp))
+let vnet = (ac16.v(md_nop) - ac16.v(md_non)) / 2
+let ipin = (ac17.i(v.xmode_narrow.vbtn) - ac17.i(v.xmode_narrow.vbtp)) / 2
+let tv = (1 - vnet) / vnet
+let ti = -ipin / (1 + ipin)
+let t_narrow = (tv * ti - 1) / (tv + ti + 2)
+let a_narrow = t_narrow * (ac16.v(md_nop) - ac16.v(md_non)) / (ac16.v(md_nn) - ac16.v(md_np))
+let vnet = (ac18.v(md_nrop) - ac18.v(md_nron)) / 2
+let ipin = (ac19.i(v.xmode_narrow_rs.vbtn) - ac19.i(v.xmode_narrow_rs.vbtp)) / 2
+let tv = (1 - vnet) / vnet
+let ti = -ipin / (1 + ipin)
+let t_narrow_rs = (tv * ti - 1) / (tv + ti + 2)
+let a_narrow_rs = t_narrow_rs * (ac18.v(md_nrop) - ac18.v(md_nron)) / (ac18.v(md_nrn) - ac18.v(md_nrp))
 
 * OP-AMP GAINS IN THE CIRCUIT
 * The TIA op-amp's gain with its real load is its return ratio over the network's transfer from its output to
@@ -194,7 +273,7 @@ let f100 = f[k100]
 * the integrator CMFB's open loop has a right-half-plane pole (the input pair's common-mode gain closes a positive
 * loop through C_int once the CMFB is cut) and its T turns counter-clockwise on the way to the crossing.
 let n = length(f)
-foreach loop tia tia_cm int int_cm gm_cm dcoc
+foreach loop tia tia_cm int int_cm gm_cm dcoc wide wide_rs narrow narrow_rs
   let mag = db(t_{$loop})
   let phase = 180 / pi * cph(t_{$loop})
   let pm = 1000
@@ -222,6 +301,33 @@ foreach loop tia tia_cm int int_cm gm_cm dcoc
   let ugf_{$loop}_mhz = ugf / 1e6
 end
 
+* BANDWIDTH MODES
+* The worse of the two sources in each mode, and the op-amp's own unity-gain frequency with its load in each bias
+* setting, where |A| falls through 1.
+let pm_tia_wide_deg = pm_wide_deg
+if pm_wide_rs_deg < pm_tia_wide_deg
+  let pm_tia_wide_deg = pm_wide_rs_deg
+end
+let pm_tia_narrow_deg = pm_narrow_deg
+if pm_narrow_rs_deg < pm_tia_narrow_deg
+  let pm_tia_narrow_deg = pm_narrow_rs_deg
+end
+foreach setting wide narrow
+  let mag = db(a_{$setting})
+  let ugf = 0
+  let k = 1
+  dowhile k < n
+    if mag[k - 1] >= 0 and mag[k] < 0
+      let w = mag[k - 1] / (mag[k - 1] - mag[k])
+      let ugf = 10 ^ (log10(f[k - 1]) + w * (log10(f[k]) - log10(f[k - 1])))
+    end
+    let k = k + 1
+  end
+  let ugf_opamp_{$setting}_mhz = ugf / 1e6
+end
+let ugf_opamp_high_mhz = ugf_opamp_wide_mhz
+let ugf_opamp_normal_mhz = ugf_opamp_narrow_mhz
+
 * CHECKS
 let open_error = op1.open_error
 let dcoc_error = op1.dcoc_error
@@ -231,7 +337,7 @@ if open_error > 1e-3
   let pm_int_deg = 0
 end
 * A kill capacitor on a node that the netlist does not have would make a floating node of its own and kill nothing.
-let kill_low = op1.v(xcm.xtia.pcm)
+let kill_low = op1.v(xcm.xtia.na)
 if op1.v(xcm.xint.ncm) < kill_low
   let kill_low = op1.v(xcm.xint.ncm)
 end
@@ -251,5 +357,7 @@ end
 print pm_tia_deg ugf_tia_mhz pm_tia_cm_deg ugf_tia_cm_mhz pm_int_deg ugf_int_mhz
 print pm_int_cm_deg ugf_int_cm_mhz pm_gm_cm_deg ugf_gm_cm_mhz pm_dcoc_deg ugf_dcoc_mhz
 print a_tia_dc_db a_tia_100k_db t_tia_100k_db a_int_dc_db
+print pm_tia_wide_deg pm_wide_deg pm_wide_rs_deg pm_tia_narrow_deg pm_narrow_deg pm_narrow_rs_deg
+print ugf_opamp_high_mhz ugf_opamp_normal_mhz
 .endc
 .end
