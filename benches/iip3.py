@@ -83,6 +83,8 @@ def window(time, value, start, period, samples):
     value = np.asarray(value, dtype=float)
     if len(time) < 4 or np.any(np.diff(time) <= 0):
         raise FitError("waveform time does not increase")
+    if len(value) != len(time) or not np.all(np.isfinite(value)):
+        raise FitError("waveform values are missing or not numbers")
     if time[0] > start or time[-1] < start + period:
         raise FitError(f"waveform ({time[0]:g} to {time[-1]:g} s) does not cover {start:g} to {start + period:g} s")
     grid = start + period * np.arange(samples) / samples
