@@ -15,10 +15,14 @@ from keihold_fit import FitError  # noqa: E402
 SETTLE_S = 2e-6
 # At tt_1v20_27, trap at 0.05 ns with reltol 1e-6 gave 930.5 and 99.06 uV of IM3 at -30 and -36 dBm in 30 minutes
 # a level. Gear at 0.5 ns with reltol 1e-4 gives 931.3 and 99.16 uV (+0.01 dB) in 2.5 minutes, and gear at 1 ns
-# already 913.2 uV (-0.16 dB).
+# already 913.2 uV (-0.16 dB). At ff_1v32_85 and -42 dBm, where the IM3 is smallest, gear gave 12.72 uV at 0.25 ns
+# and 12.73 uV at 0.5 ns.
 STEP_S = 0.5e-9
 TRAN_OPTIONS = "reltol=1e-4 method=gear"
 SAMPLES = 40000
+# At -30 and -36 dBm the IM3 slope was 3.59 at ss_1v08_m40 and 3.26 at ff_1v32_85, so the intercept is drawn lower.
+# At ss_1v08_m40 it read -3.50, -1.74, -1.46 and -1.33 dBm from -30, -36, -39 and -42 dBm.
+TONES_DBM = (-36.0, -42.0)
 HELD_ERROR_MV = 1.0        # largest move of the held gates between the loop point and the held point
 UNSETTLED_MV = 0.1         # largest differential drop across R_int left at the loop point
 HOLD_DROOP_MV = 1.0        # largest move of v(hp, hn) over the transient
@@ -188,7 +192,7 @@ def main():
         hp, hn, inband, vout_mv = point(folder, header, netlist)
         # one ngspice thread for each level, two at once
         with ThreadPoolExecutor(max_workers=2) as pool:
-            runs = [pool.submit(level, folder, header, netlist, tone, hp, hn, inband) for tone in iip3.TONES_DBM]
+            runs = [pool.submit(level, folder, header, netlist, tone, hp, hn, inband) for tone in TONES_DBM]
             results = [run.result() for run in runs]
         iip3_value, im3_slope = intercept(results)
     except (FitError, OSError) as error:

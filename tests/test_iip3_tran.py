@@ -76,7 +76,7 @@ def test_level_figures_refuse_bad_input():
 # INTERCEPT
 def levels(cubic):
     results = []
-    for tone in iip3.TONES_DBM:
+    for tone in iip3_tran.TONES_DBM:
         t, vout = two_tone_run(iip3.emf_peak(tone), cubic, points=60001)
         results.append(iip3_tran.level_figures(t, vout, 10.0, tone))
     return results
