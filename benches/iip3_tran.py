@@ -27,10 +27,10 @@ HELD_ERROR_MV = 1.0        # largest move of the held gates between the loop poi
 UNSETTLED_MV = 0.1         # largest differential drop across R_int left at the loop point
 HOLD_DROOP_MV = 1.0        # largest move of v(hp, hn) over the transient
 
-# The source is the channel's: 10 mV of input offset through 500 Ohm per side, cancelled by a closed loop and held.
-# The hold capacitors start at the loop's voltages by .ic, so the gm stage carries its 10 uA of correction as in use.
-
 # DECKS
+# The source is the channel's, with 10 mV of input offset through 500 Ohm per side, as in the model's iip3
+# testbench. A closed loop cancels it first, and the hold capacitors start at the loop's voltages by .ic, so the gm
+# stage carries its 10 uA of correction as in use.
 CIRCUIT = """.include {header}
 .include {netlist}
 .include {root}/cells/keihold_core.sp
@@ -199,7 +199,7 @@ def main():
         print(f"iip3_tran: {error}", file=sys.stderr)
         return 1
 
-    high, low = results
+    high, low = sorted(results, key=lambda result: result["tone_dbm"], reverse=True)
     print(f"tone_dbm = {high['tone_dbm']:.1f}")
     print(f"vhold_mv = {1e3 * (hp - hn):.3f}")
     print(f"vout_held_mv = {vout_mv:.3f}")
