@@ -6,11 +6,13 @@
 module keihold_va(inp, inn, outp, outn, ibias, loop, vdd, vss);
     inout inp, inn, outp, outn, ibias, loop, vdd, vss;
     electrical inp, inn, outp, outn, ibias, loop, vdd, vss;
-    electrical x1, x2, intd, intp, intn, hp, hn;
+    electrical x0, x1, x2, intd, intp, intn, hp, hn;
 
     // TIA
     parameter real a0 = 450 from (0:inf);           // op-amp differential gain at DC, loaded as in the channel
     parameter real f_p = 250e3 from (0:inf);        // its dominant pole
+    parameter real f_z = 20e3 from (0:inf);         // the class-AB level shift's corner: the gain steps up by
+    parameter real f_q = 20e3 from (0:inf);         // f_q / f_z between these two
     parameter real f_p2 = 20e6 from (0:inf);        // second pole, near the out-of-band tones
     parameter real v_sat = 0.8 from (0:inf);        // differential output swing of the tanh
     parameter real c_in = 1e-12 from [0:inf);       // differential input capacitance
@@ -39,9 +41,10 @@ module keihold_va(inp, inn, outp, outn, ibias, loop, vdd, vss);
     real vid, vod, g_sw, u_gm, i_corr;
 
     analog begin
-        // op-amp: two poles, then the output stage's saturation
+        // op-amp: a step in gain, two poles, then the output stage's saturation
         vid = V(inn, inp);
-        I(x1, vss) <+ V(x1, vss) - a0 * vid + ddt(V(x1, vss) / (`M_TWO_PI * f_p));
+        I(x0, vss) <+ V(x0, vss) - vid - ddt(vid / (`M_TWO_PI * f_z)) + ddt(V(x0, vss) / (`M_TWO_PI * f_q));
+        I(x1, vss) <+ V(x1, vss) - a0 * V(x0, vss) + ddt(V(x1, vss) / (`M_TWO_PI * f_p));
         I(x2, vss) <+ V(x2, vss) - V(x1, vss) + ddt(V(x2, vss) / (`M_TWO_PI * f_p2));
         vod = v_sat * tanh(V(x2, vss) / v_sat);
         V(outp, vss) <+ vcm + 0.5 * vod;

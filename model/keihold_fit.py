@@ -307,6 +307,34 @@ def fit_poles(freq, gain):
     return float(a0), float(f_p), float(f_p2), worst
 
 
+def fit_shelf(freq, gain):
+    """(a0, f_z, f_q, f_p, f_p2, worst) of a0 (1 + j f / f_z) / ((1 + j f / f_q) (1 + j f / f_p) (1 + j f / f_p2))
+    fitted to complex gain in relative error. f_z < f_q is a step up in gain by f_q / f_z, as a capacitive level
+    shift in the output stage gives."""
+    a0, f_p, f_p2, _ = fit_poles(freq, gain)
+    freq = np.asarray(freq, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+
+    def response(p, f):
+        return (10 ** p[0] * (1 + 1j * f / 10 ** p[1])
+                / ((1 + 1j * f / 10 ** p[2]) * (1 + 1j * f / 10 ** p[3]) * (1 + 1j * f / 10 ** p[4])))
+
+    def residual(p):
+        error = response(p, freq) / gain - 1
+        return np.concatenate((error.real, error.imag))
+
+    start = [math.log10(a0), math.log10(min(f_p, 2e4)), math.log10(min(f_p, 2e4)) + 0.2, math.log10(f_p),
+             math.log10(f_p2)]
+    result = least_squares(residual, start)
+    if not result.success:
+        raise FitError(f"shelf fit failed: {result.message}")
+    a0, f_z, f_q, f_p, f_p2 = 10 ** result.x
+    if f_p2 < f_p:
+        f_p, f_p2 = f_p2, f_p
+    worst = float(np.max(abs(response(result.x, freq) / gain - 1)))
+    return float(a0), float(f_z), float(f_q), float(f_p), float(f_p2), worst
+
+
 def fit_tanh(x, y):
     """(slope, limit, offset, worst) of y = limit * tanh(slope * (x - offset) / limit) fitted to x, y."""
     x = np.asarray(x, dtype=float)
@@ -385,9 +413,9 @@ def fit_tia(folder, header, netlist):
 
     inside = band(ac, *POLE_BAND_HZ)
     gain = ac["gain_re"] + 1j * ac["gain_im"]
-    a0, f_p, f_p2, worst = fit_poles(ac["freq"][inside], gain[inside])
+    a0, f_z, f_q, f_p, f_p2, worst = fit_shelf(ac["freq"][inside], gain[inside])
     if worst > 0.02:
-        raise FitError(f"two poles leave a {100 * worst:.1f}% error in the TIA op-amp gain")
+        raise FitError(f"a gain step and two poles leave a {100 * worst:.1f}% error in the TIA op-amp gain")
 
     index = int(np.argmin(abs(ac["freq"] - CIN_HZ)))
     c_in = float(ac["yin_im"][index] / (2 * math.pi * ac["freq"][index]))
@@ -399,7 +427,7 @@ def fit_tia(folder, header, netlist):
     _, v_sat, _, worst = fit_tanh(a0 * dc["vid"][swing], dc["vod"][swing])
     if worst > 0.05:
         raise FitError(f"tanh leaves a {100 * worst:.1f}% error in the TIA output swing")
-    return {"a0": a0, "f_p": f_p, "f_p2": f_p2, "c_in": c_in, "v_sat": v_sat}
+    return {"a0": a0, "f_z": f_z, "f_q": f_q, "f_p": f_p, "f_p2": f_p2, "c_in": c_in, "v_sat": v_sat}
 
 
 def fit_gm(folder, header, netlist):

@@ -18,7 +18,7 @@ import measure  # noqa: E402
 
 CORNERS_CONFIG = "sweeps/corners.toml"
 CONFIG = "signoff/keihold.toml"
-CORNER_BENCHES = ("channel", "ac", "noise", "drift", "flag", "headroom")
+CORNER_BENCHES = ("channel", "ac", "noise", "drift", "flag", "headroom", "stability", "swing", "psrr")
 MISMATCH = (("tt_1v20_27", 64), ("ss_1v08_m40", 32), ("ff_1v32_85", 32))
 FLAG_EXPECTED = {"p5mv": 1, "m5mv": 1, "p25mv": 0, "m25mv": 0}
 
@@ -27,7 +27,7 @@ CORNER_FIGURES = (
     ("channel", "zt_db", "78 to 82 dBOhm", lambda v: not 78 <= v <= 82),
     ("channel", "residual_mv", "at most 5 mV", lambda v: v > 5),
     ("channel", "cancel_us", "at most 50 us", lambda v: v > 50),
-    ("channel", "idd_hold_ma", "at most 0.9 mA (typical)", None),
+    ("channel", "hold_current_all_corners", "at most 0.9 mA", lambda v: v > 0.9),
     ("channel", "vcm_hold_step_mv", "", None),
     ("ac", "transimpedance", "78 to 82 dBOhm", lambda v: not 78 <= v <= 82),
     ("ac", "bandwidth", "2.0 to 3.2 MHz (stretch)", None),
@@ -41,6 +41,15 @@ CORNER_FIGURES = (
     ("flag", "flag_p25mv", "0", lambda v: v != 0),
     ("flag", "flag_m25mv", "0", lambda v: v != 0),
     ("headroom", "headroom", "at least 50 mV", lambda v: v < 50),
+    ("stability", "stability_tia", "at least 45 deg", lambda v: v < 45),
+    ("stability", "stability_tia_cm", "at least 45 deg", lambda v: v < 45),
+    ("stability", "tia_loop_gain", "at least 30 dB", lambda v: v < 30),
+    ("stability", "tia_gain_dc", "at least 60 dB", lambda v: v < 60),
+    ("stability", "pm_tia_wide", "at least 45 deg", lambda v: v < 45),
+    ("stability", "pm_tia_narrow", "at least 45 deg", lambda v: v < 45),
+    ("swing", "output_swing", "at least 0.4 V", lambda v: v < 0.4),
+    ("psrr", "psrr_dm", "at least 60 dB", lambda v: v < 60),
+    ("psrr", "psrr_cm", "at most 0 dB", lambda v: v > 0),
 )
 
 

@@ -44,7 +44,7 @@ def test_rf_short_moves_zt_by_the_expected_amount():
 
 
 def test_parameter_figures_need_every_parameter():
-    params = {"a0": 100.0, "f_p": 2e5, "f_p2": 2e7, "v_sat": 1.5, "c_in": 2e-12, "r_f": 5e3, "c_f": 12.5e-12,
+    params = {"a0": 100.0, "f_z": 2e4, "f_q": 4e4, "f_p": 2e5, "f_p2": 2e7, "v_sat": 1.5, "c_in": 2e-12, "r_f": 5e3, "c_f": 12.5e-12,
               "c_h": 20e-12, "vcm": 0.5, "r_bias": 45e3, "tau_int": 3.5e-6, "gm": 92e-6, "i_max": 18e-6,
               "n_gm": 5.0}
     figures = model.parameter_figures(params)
@@ -123,6 +123,25 @@ def test_two_pole_fit_recovers_known_gain():
     assert f_p == pytest.approx(250e3, rel=1e-6)
     assert f_p2 == pytest.approx(20e6, rel=1e-4)
     assert worst < 1e-6
+
+
+def test_shelf_fit_recovers_known_gain_step():
+    freq = np.logspace(3, math.log10(2e6), 80)
+    gain = (300.0 * (1 + 1j * freq / 15e3)
+            / ((1 + 1j * freq / 33e3) * (1 + 1j * freq / 120e3) * (1 + 1j * freq / 40e6)))
+    a0, f_z, f_q, f_p, f_p2, worst = keihold_fit.fit_shelf(freq, gain)
+    assert a0 == pytest.approx(300.0, rel=1e-4)
+    assert (f_z, f_q, f_p) == pytest.approx((15e3, 33e3, 120e3), rel=1e-3)
+    assert worst < 1e-4
+
+
+def test_shelf_fit_of_a_gain_without_step_has_equal_corners():
+    freq = np.logspace(3, math.log10(2e6), 60)
+    gain = 430.0 / ((1 + 1j * freq / 250e3) * (1 + 1j * freq / 20e6))
+    a0, f_z, f_q, _, _, worst = keihold_fit.fit_shelf(freq, gain)
+    assert a0 == pytest.approx(430.0, rel=1e-3)
+    assert f_q / f_z == pytest.approx(1.0, rel=1e-2)
+    assert worst < 1e-3
 
 
 def test_tanh_fit_recovers_known_swing():
