@@ -25,27 +25,79 @@ swings low, with no level shift. The estimate on paper for the full correction r
 
 The sampled corner runs of the residual at ss_1v08_m40 show the margins with mismatch.
 
+TIA op-amp
+----------
+
+The TIA op-amp is a two-stage Miller amplifier with a PMOS input pair (400/1.2 um, 200 uA) and a class-AB output.
+Its figures below come from the ``signoff run --only spec`` at commit f3fce78, with the op-amp extracted from its
+layout and the other blocks as schematics.
+
+- The first-stage loads are 2 um long like the output NMOS (54/2 um), so the output current is a fixed multiple of
+  the tail current and does not follow the loads' Vgs. Half of each load is self-biased from the first stage's
+  common mode through 1.6 MOhm, and half is driven by the CMFB error node na. The self-biased half keeps the first
+  stage latch-free: with the pair cut off, the loads turn off and the 4 uA injectors lift x1.
+- Half of each output PMOS follows x1 through 4.8 pF and takes its DC from pcm through 1.6 MOhm, a corner near
+  19 kHz. The other half takes pcm directly, so the CMFB reaches the output without the shift's delay. pcm is a
+  diode fed from na, so the PMOS current follows the NMOS current through the CMFB.
+- The CMFB senses the outputs through 200 kOhm and 0.5 pF a side and compares them with vcm through a 500 kOhm and
+  7 pF low-pass. vcm follows the supply by design, and without the filter the output common mode followed its
+  ripple at +2.3 to +4.4 dB.
+- The Miller network is 4.6 pF with about 1 kOhm per side. It sets 45 degrees or more with 42 pF of Cf, where the
+  feedback factor is near 0.9.
+- hb doubles the tail and adds self-biased load for the extra 100 uA a side. The op-amp's own unity-gain frequency
+  with its load is 47 MHz normal and 82 MHz high at tt_1v20_27 (the stability testbench at commit f3fce78 on the
+  schematic, ``signoff sim``).
+
+The rows this op-amp sets read as follows. The hold current is 0.73 to 0.83 mA over the three corners, of which
+the op-amp draws 650 to 744 uA. The loop gain at 100 kHz is 30.7 to 32.0 dB and the DC gain 53.4 to 54.4 dB. The
+margins are 110.6 deg differential, 65.2 deg common mode, 51.5 deg in the narrowest mode and 59.4 deg in the
+widest, each at its worst corner. The output swing is at least 0.93 V peak at 1 dB compression. The PSRR is 84.7 dB
+with no mismatch, and the output common mode ripples at -4.5 to -6.3 dB of the supply. The input noise is
+2.53 pA/rtHz at worst, of which the op-amp gives 0.87.
+
+The transistor two-tone testbench (``signoff sim`` of iip3_tran at commit 898c5f4, previous op-amp, and at commit
+d6203e1, this one) reads the out-of-band IIP3 from -36 and -42 dBm tones, where the IM3 slope is within 3 +- 0.15 at
+every corner. At -30 dBm the slope reached 3.59 at ss_1v08_m40. Replacing devices by their small-signal equivalents
+in a copy of the tt_1v20_27 run on the previous op-amp's schematic showed where the IM3 comes from. The input pair
+left alone gave 934 uV, M5 and M6 alone 272 uV, the loads and cross pair alone 14 uV, and none of them 1.7 uV,
+against 828 uV with all. About 20 and 26 mV of the two tones sit across the weak-inversion pair, because the
+op-amp has only 14 and 11 dB of first-stage gain at 10 and 19.9 MHz. The previous op-amp gave 0.4 dBm at
+tt_1v20_27. This one gives -6.0 dBm at tt_1v20_27 and -5.5 dBm at ss_1v08_m40, because the 4.6 pF that the
+narrowest mode needs lowered its gain at 10 MHz. A wider linear range at the input costs either current, which the
+hold-current row has no room for, or degeneration noise, which the op-amp's 0.9 pA/rtHz budget has no room for. The
+row stays unmet, and the bandwidth modes could switch the extra Miller capacitance in only for the narrow modes.
+
 TIA op-amp layout
 -----------------
 
-``layout/tia_opamp.py`` reads the devices, sizes and nets from ``cells/tia_opamp.sp`` and places the kit's PCells
-in rows, bottom to top: the NMOS devices on a substrate tie strip, the PMOS devices on vdd, the input pair on its
-tail well with the small CMFB wells beside it, then the rppd resistors and the MIM capacitors. Each row has a channel
-of Metal2 tracks above it, one a net, and every drain, gate and source that is not on the row's tie rises to its
-track in Metal1. Nets that reach more than one channel, and every port, get a Metal3 trunk at the left edge, where
-the port is labelled on Metal1. Side pairs of nets (inp and inn, x1p and x1n, outp and outn) run on neighbouring
-tracks of equal length, and the devices of a side pair sit at mirrored places in each row.
+``layout/tia_opamp.py`` reads the devices, sizes and nets from ``cells/tia_opamp.sp``, checks them against its one
+table of sizes, and places the kit's PCells in rows, bottom to top: NMOS on the substrate tie, PMOS on vdd, the
+CMFB pair on its sa well, the input pair on its tail well, the rppd row and two MIM rows. Every shape passes
+through one function that mirrors it about the input pair's axis, and each n-side device is the mirror image of its
+p-side twin in every row, resistors and capacitors included. Shared devices sit on the axis, and the two halves of
+the CMFB reference's resistor and capacitor sit one each side. Each row has a channel of Metal2 tracks above it.
+Side pairs of nets (inp and inn, x1p and x1n, outp and outn, pgp and pgn, zp and zn) run on tracks of equal length
+at mirrored places, each between two tie tracks so that both nets of a pair have the same neighbours. Shared nets
+run on Metal3 trunks in a band on the axis, and side nets on trunks at mirrored places beyond the rows. Ports are
+labelled on Metal1 at the foot of their trunks.
 
 The input pair is drawn as units of two fingers in the order D ABBA ABBA ... D, with a dummy unit at each end whose
 gate, drain and source sit on the tail. The script computes both devices' centroids and stops unless they coincide
 within 10 nm. Every PMOS well sits on its device's bulk net, and the script stops if a device's bulk is not its
-well's tie. Long rppd resistors are drawn as series bars of at most 40 um, joined alternately at the top and the
-bottom, which LVS merges back.
+well's tie. Long rppd resistors are drawn as series bars, joined alternately at the top and the bottom, which LVS
+merges back.
+
+From the extracted netlist of the ``signoff run`` of the TIA op-amp's configuration at commit c7461c5, read with
+``scripts/net_caps.py``, each side pair's total capacitance is within 1.8% (inp 156.2 against inn 153.5 fF, x1p
+340.9 against 339.1, outp 202.1 against 201.7, pgp and pgn 127.5 each). Each shared net couples to the two sides
+within 1.4 fF of each other: x1cm 25.5 against 25.0 fF, cms 3.6 against 4.9, vcm 1.5 against 0.2, pcm 8.2 against
+8.5, na 0.9 each. The cell measures 336.9 by 301.7 um.
 
 Verilog-A model
 ---------------
 
-The model has the TIA op-amp as a gain a0 with two poles and a tanh on its differential output inside Rf and Cf,
+The model has the TIA op-amp as a gain a0 with a step at the class-AB shift's corner (f_z to f_q), two poles and a
+tanh on its differential output inside Rf and Cf,
 the integrator with tau_int, the sample switch as a tanh conductance onto C_H, and Gm with a soft range limit.
 Its parameters come from the leaf cells and the kit's units at the testbench's own corner, never from keihold_core,
 so a wiring slip in the core shows as disagreement. ``signoff sim`` of the model testbench at commit 3d7ed77 (the
@@ -54,8 +106,7 @@ one Rf unit gave 1.32 dB at tt_1v20_27 on a patched copy. The iip3 testbench on 
 18.24 dBm, with IM3 slopes of 3.01 to 3.07.
 
 The model carries the op-amp's whole nonlinearity in its output stage, fitted from a DC sweep up to 0.4 V, and not
-the input pair's. The pair sees about 19 mV at 10 MHz, so the transistor IIP3 may be lower than the model's; no
-transistor two-tone run was made. The integrator's a_int and the switch's g_on, g_off and v_slope are set, not
+the input pair's, which the transistor two-tone run above shows to be the larger. The integrator's a_int and the switch's g_on, g_off and v_slope are set, not
 fitted. The model has no gate leakage, supply current, int_en or int_rst, and its integrator keeps integrating in
 hold behind the open switch.
 
@@ -283,3 +334,48 @@ Model testbench kept its own copy of the ac deck
    is judged against the very figure of the transimpedance row. The ac testbench prints the complex Zt at 100 kHz
    for the model's phase check. ``signoff sim`` of the model testbench at tt_1v20_27 gave the same 0.0004 dB, and
    1.32 dB on a copy with the shorted Rf unit.
+
+Class-AB output with the CMFB only through the level shift
+   The first class-AB cut kept the earlier CMFB, which acted on pcm, so it reached the shifted PMOS only through
+   1.6 MOhm and 4.8 pF. In a testbench of the op-amp alone with the channel's Rf and loads (ngspice by hand,
+   schematic, at no commit) the common-mode loop had -79 to -109 degrees at 0.3 MHz: the shift's 20 kHz corner sat
+   inside the loop. Half of each first-stage load and half of each output PMOS now take their gates from the CMFB
+   without the shift.
+
+Every first-stage load on the CMFB oscillated, then latched
+   With all of each first-stage load driven from na, the same testbench's supply ramp ended in a rail-to-rail
+   common-mode oscillation at every corner. The loads' 2.6 pF of gate on na, a diode at 11 uA, made a pole near
+   12 MHz under a crossover at the first stage's own gain-bandwidth. Dividing the sensed common mode by four
+   steadied it but left a stable state with the outputs high and the input pair cut off, because the error pair no
+   longer turned the loads fully off and the 4 uA injectors could not lift x1. Half of each load is now
+   self-biased, which keeps x1 low-impedance in common mode and turns the loads off when the pair is cut off.
+
+Output common mode followed the supply ripple
+   The psrr testbench at tt_1v20_27 gave +4.4 dB of output common-mode ripple (``signoff sim`` on the schematic
+   op-amp, at no commit). vcm itself follows the supply at about 0 dB, and the shifted PMOS half adds its own ripple
+   in phase, -5 dB with vcm held ideal. Half of the PMOS on pcm, half of the loads on the CMFB and the reference's
+   46 kHz low-pass brought it to -4.5 to -6.3 dB at the three corners (``signoff run --only spec`` at commit
+   f3fce78, extracted). The low-pass first had 5 pF and 1 MOhm, and the power-up settling then took 22.3 us at
+   ss_1v08_m40 against 20 (``signoff sim`` of the startup testbench, schematic, at no commit). With 3.5 us of time
+   constant and the error pair's tail cut from 22 to 20 uA, which halved the settled common-mode offset to under
+   4 mV, it takes 11.6 to 17.9 us.
+
+Operating point lost under KLU
+   With the class-AB op-amp, the held swing testbench, the stability testbench at ss_1v08_m40 and the headroom
+   testbench failed their operating point under KLU, with singular matrices reported at the integrator's and the
+   sample switch's internal nodes. The same swing deck converged under SPARSE 1.3, and under KLU with a relative
+   pivot threshold of 0.1, which the configuration's options now set. The psrr testbench selects SPARSE, and the
+   swing testbench also shunts every node with 1 TOhm, which it needed at ss_1v08_m40 with the earlier op-amp.
+
+Narrowest mode had 21 to 27 degrees
+   With 2.4 pF and 1.5 kOhm of Miller compensation the op-amp gave 26, 21 and 27 degrees with 42 pF of Cf and the
+   2 pF source alone at tt_1v20_27, ss_1v08_m40 and ff_1v32_85 (the op-amp testbench by hand, schematic, at no
+   commit). 4.6 pF with about 1 kOhm, whose zero takes the output pole, gives 51.5 to 57.2 degrees extracted. It
+   cost about 2 dB of loop gain at 100 kHz, 0.3 MHz of the default mode's edge at ss_1v08_m40 and 6 dB of the
+   transistor IIP3.
+
+Supply rejection with mismatch
+   The shifted PMOS half carries the supply ripple as a common-mode current of about 1 mS per side, and mismatch
+   turns part of it differential. The psrr testbench's mismatch row gave 38.5 and 38.7 dB in 2 of 24 samples at
+   ss_1v08_m40 against 40 dB (``signoff run --only spec`` at commit f3fce78). The row stands unmet in the pending
+   list. Moving more of the PMOS onto pcm would cost the loop gain that its row needs.

@@ -4,7 +4,7 @@ Design review of the keihold plan
 We keep here the faults that reviews found in the plan before design, and what covers each in this project. D1 to
 D10 come from the first review (the design review of the plan, its table of faults). D11 and D12 come from a second
 reading of the plan and the specification. D13 to D22 come from the review of the first channel, and D23 to D27
-from the review of the revised plan. D32 onwards come from the review of the whole built channel. Severity is the
+from the review of the revised plan. D30 onwards come from the review of the whole built channel. Severity is the
 reviewers'. "Pending" means the covering test is listed in
 ``signoff/pending`` and not built yet.
 
@@ -226,30 +226,67 @@ reviewers'. "Pending" means the covering test is listed in
      - ``stability_tia_cm`` row, on the extracted op-amp at the three corners. ``make corners`` does not run the
        stability testbench; one ``signoff sim`` of it at the crossing corner ss_1v08_85
        (commit a95e85b, extracted op-amp) gave 65.5 deg.
-   * - D32
-     - medium
-     - The TIA output devices (45/1 um) take their gate from the Vgs of 3 um first-stage loads, so their current
-       follows the corner, and the hold current is 0.95 mA at ff_1v32_85 against 0.78 at tt.
-     - Pending. The channel testbench now prints the supply current of each block beside idd_hold_ma, read from 0 V
-       probes on each block's supply in ``keihold_core``, and checks that they add up to the total. A class-AB
-       op-amp whose output current is a fixed multiple of its tail is designed on its schematic and not yet drawn.
-     - ``hold_current_all_corners`` row of the project, at the three corners, listed in ``signoff/pending`` with
-       0.951 mA at ff_1v32_85.
+   * - D30
+     - high
+     - The out-of-band IIP3 row was met only on the model, whose only nonlinearity is a tanh at the output. On
+       transistors the held core gave about -0.3 dBm at tt_1v20_27 with -30 dBm tones.
+     - The ``iip3_tran`` testbench drives the held core with two tones of equal available power at 10 and 19.9 MHz
+       from 500 Ohm a side, at -36 and -42 dBm, reads IM3 at 100 kHz and fails a run whose IM3 slope is off 3 by more
+       than 0.3. Stage by stage, the weak-inversion input pair makes most of the IM3 and the output NMOS a smaller,
+       partly cancelling share. The op-amp was not made more linear: a wider input range costs current or noise that
+       their rows have no room for, and the larger Miller capacitance of the narrowest mode lowered the figure to
+       -6.0 dBm. The design notes give the figures.
+     - ``oob_iip3_transistor`` stretch row of the project at the three corners, listed unmet in
+       ``signoff/pending``. Tests with a known cubic, gain referral and slope checks in ``tests/test_iip3_tran.py``.
+   * - D31, D41
+     - high
+     - The class-A output stage gave 14 dB at ss_1v08_m40 while its PMOS loads carried the same current and gave
+       nothing, and a floating level shift does not fit in 1.08 V.
+     - Half of each output PMOS follows x1 through a 4.8 pF capacitive shift with its corner near 19 kHz, and half
+       takes the CMFB's pcm line. The output NMOS is 2 um long and the cross-coupled pair is larger. Recorded as the
+       fourth attempt at each gain row.
+     - ``tia_loop_gain`` row, met at 30.7 to 32.0 dB. ``tia_gain_dc`` row, 53.4 to 54.4 dB, stands unmet with four
+       attempt records.
+   * - D32, D41
+     - medium, high
+     - The TIA output devices took their gate from the Vgs of 3 um first-stage loads, so their current followed the
+       corner, and the hold current was 0.95 mA at ff_1v32_85 against 0.78 at tt. A capacitive shift leaves M5 and
+       M6 on x1, so it would not fix that.
+     - The first-stage loads and the output NMOS are both 2 um long, so the output current is a fixed multiple of the
+       tail's. Half of each load is self-biased and half is on the CMFB, which closes the two-stage common-mode loop
+       again. The stability testbench breaks that loop at na, the error pair's output, from which every CMFB path
+       starts. The channel testbench prints the supply current of each block beside idd_hold_ma, read from 0 V
+       probes on each block's supply in ``keihold_core``, and fails unless they add up to the total.
+     - ``hold_current_all_corners`` row of the project (0.73 to 0.83 mA) and ``stability_tia_cm`` (65.2 deg at
+       worst), at the three corners. Tests of the block currents in ``tests/test_measure.py``.
    * - D34, D42
      - medium
-     - The TIA op-amp's MIM and rppd rows are not mirrored, and no testbench showed the channel's supply rejection,
-       differential or common mode.
-     - The ``psrr`` testbench puts a ripple on vdd of the held channel at 100 kHz and 1 MHz and prints the ratio of
-       ripple to differential output and the output common mode over the ripple. The hold nodes reach vcm through
-       1 GH for the operating point and float in AC, so the open switches and the gm gates still carry the ripple.
-       The mirrored layout is pending with the class-AB op-amp.
-     - ``psrr_dm`` (at least 60 dB, no mismatch), ``psrr_dm_mismatch`` (at least 40 dB in each of 8 samples) and
-       ``psrr_cm`` (at most 0 dB) rows of the project, at the three corners.
+     - The TIA op-amp's MIM and rppd rows were not mirrored, the shifted PMOS gates of a class-AB stage follow x1,
+       which is referred to vss, and no testbench showed the channel's supply rejection.
+     - Every row of the layout is mirrored about the input pair's axis, capacitors and resistors included, with side
+       pairs on tracks of equal length and shared nets on the axis. The ``psrr`` testbench puts a ripple on vdd of
+       the held channel at 100 kHz and 1 MHz and prints the ripple over the differential output and the output
+       common mode over the ripple. Half of each output PMOS on pcm and a 46 kHz low-pass on the CMFB's reference
+       keep the output common mode below the supply's ripple.
+     - ``psrr_dm`` (84.7 dB at worst), ``psrr_dm_mismatch`` (38.5 dB in 2 of 24 samples, listed unmet in
+       ``signoff/pending``) and ``psrr_cm`` (-4.5 dB at worst) rows of the project at the three corners, on the
+       extracted op-amp.
    * - D37
      - low
-     - No output swing was stated. At ss_1v08_m40 the output clips near 0.62 V a side of peak difference.
+     - No output swing was stated. At ss_1v08_m40 the output clipped near 0.62 V a side of peak difference.
      - The ``swing`` testbench steps a 100 kHz tone on the held channel from 10 to 400 mV of emf and takes the gain
        against the source's short-circuit current, emf over 1 kOhm, so compression shows where the output clips and
        not where the inputs leave virtual ground. It prints the output amplitude at 1 dB of compression.
-     - ``output_swing`` row of the project (at least 0.4 V peak differential) at the three corners. Tests with
-       known compressions in ``tests/test_swing_psrr.py``.
+     - ``output_swing`` row of the project (at least 0.4 V peak differential, 0.93 V at worst) at the three corners.
+       Tests with known compressions in ``tests/test_swing_psrr.py``.
+   * - D39
+     - high
+     - The op-amp must serve Cf from about 2 pF (feedback factor near 0.3) to about 42 pF (near 0.9), and the modes
+       above 5 MHz need about twice its unity-gain frequency.
+     - An hb input doubles the tail and adds self-biased load for the extra current, tied low in ``keihold_core``.
+       The stability testbench adds the op-amp alone with the channel's Rf and Cf of 2 pF with hb high and 42 pF
+       with hb low, each with the 2 pF source alone and with 500 Ohm a side, and prints the op-amp's unity-gain
+       frequency with its load in both settings (47 and 82 MHz at tt_1v20_27). Its Cf is ideal, because the
+       bandwidth array is not built yet.
+     - ``pm_tia_wide`` (59.4 deg at worst) and ``pm_tia_narrow`` (51.5 deg at worst) rows of the project at the
+       three corners.
