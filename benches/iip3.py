@@ -30,14 +30,10 @@ SLOPE_RANGE = (2.7, 3.3)
 # (emf peak)^2 / (8 * R_SOURCE). IM3 is referred to the source through the in-band gain at 100 kHz.
 
 
-# DECK
-DECK = """iip3 on the model
-.include {header}
-.option reltol=1e-7 vntol=1e-10 abstol=1e-15 method=trap
-
-vdd vdd 0 {{vdd}}
-iref vdd ibias 10u
-vtone1 srcp mid1 dc 0 sin(0 {amplitude:.9g} {f1:g})
+# DECKS
+# Two tones and the channel's 10 mV offset through 500 Ohm and 2 pF per side, with its 1 pF and 20 kOhm load. Both
+# the model's testbench and the transistors' fill it in.
+SOURCE_LOAD = """vtone1 srcp mid1 dc 0 sin(0 {amplitude:.9g} {f1:g})
 vtone2 mid1 mid2 dc 0 sin(0 {amplitude:.9g} {f2:g})
 voffset mid2 srcn dc 10m ac 1
 rsrcp srcp inp 500
@@ -47,7 +43,15 @@ cinn inn 0 2p
 coutp outp 0 1p
 coutn outn 0 1p
 rload outp outn 20k
-vloop loop 0 0
+"""
+
+DECK = """iip3 on the model
+.include {header}
+.option reltol=1e-7 vntol=1e-10 abstol=1e-15 method=trap
+
+vdd vdd 0 {{vdd}}
+iref vdd ibias 10u
+{source}vloop loop 0 0
 n1 inp inn outp outn ibias loop vdd 0 keihold_fit
 {card}
 
@@ -120,8 +124,9 @@ def slope(tone_dbm, im3_dbm):
 
 def level(folder, header, card, tone):
     name = f"iip3_{abs(tone):g}dbm"
-    deck = DECK.format(header=header, card=card, amplitude=emf_peak(tone), f1=F1_HZ, f2=F2_HZ, fim=F_IM3_HZ,
-                       step=STEP_S, stop=SETTLE_S + PERIOD_S, name=name)
+    source = SOURCE_LOAD.format(amplitude=emf_peak(tone), f1=F1_HZ, f2=F2_HZ)
+    deck = DECK.format(header=header, card=card, source=source, fim=F_IM3_HZ, step=STEP_S,
+                       stop=SETTLE_S + PERIOD_S, name=name)
     log = keihold_fit.run(folder, name, deck)
     gain = keihold_fit.printed(log, ["gain_re", "gain_im"], f"{name}.log")
     inband = math.hypot(gain["gain_re"], gain["gain_im"])

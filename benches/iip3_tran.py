@@ -38,20 +38,8 @@ CIRCUIT = """.include {header}
 vdd vdd 0 {{vdd}}
 iref vdd ibias 10u
 
-* SOURCE
-vtone1 srcp mid1 dc 0 sin(0 {amplitude:.9g} {f1:g})
-vtone2 mid1 mid2 dc 0 sin(0 {amplitude:.9g} {f2:g})
-voffset mid2 srcn dc 10m ac 1
-rsrcp srcp inp 500
-rsrcn srcn inn 500
-cinp inp 0 2p
-cinn inn 0 2p
-
-* LOAD
-coutp outp 0 1p
-coutn outn 0 1p
-rload outp outn 20k
-
+* SOURCE AND LOAD
+{source}
 * CONTROL
 vint_en int_en 0 {int_en}
 vint_rst int_rst 0 0
@@ -157,8 +145,9 @@ def intercept(results):
 
 # RUNS
 def circuit(header, netlist, amplitude, held):
-    return CIRCUIT.format(header=header, netlist=netlist, root=ROOT, amplitude=amplitude, f1=iip3.F1_HZ,
-                          f2=iip3.F2_HZ, int_en="0" if held else "{vdd}", loop="0" if held else "{vdd}")
+    source = iip3.SOURCE_LOAD.format(amplitude=amplitude, f1=iip3.F1_HZ, f2=iip3.F2_HZ)
+    return CIRCUIT.format(header=header, netlist=netlist, root=ROOT, source=source,
+                          int_en="0" if held else "{vdd}", loop="0" if held else "{vdd}")
 
 
 def point(folder, header, netlist):

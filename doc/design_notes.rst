@@ -377,5 +377,9 @@ Narrowest mode had 21 to 27 degrees
 Supply rejection with mismatch
    The shifted PMOS half carries the supply ripple as a common-mode current of about 1 mS per side, and mismatch
    turns part of it differential. The psrr testbench's mismatch row gave 38.5 and 38.7 dB in 2 of 24 samples at
-   ss_1v08_m40 against 40 dB (``signoff run --only spec`` at commit f3fce78). The row stands unmet in the pending
-   list. Moving more of the PMOS onto pcm would cost the loop gain that its row needs.
+   ss_1v08_m40 against 40 dB (``signoff run --only spec`` at commit f3fce78), both at 100 kHz, where 1 MHz gave 46
+   to 48 dB. At 100 kHz the common-mode loop answers the ripple with a large common-mode swing at x1, and mismatch
+   in the devices it drives turns part of that differential. Doubling the shift's resistor, so that less of the
+   PMOS gate follows pcm at 100 kHz, made the worst of 8 samples at ss_1v08_m40 36.9 dB (``signoff sim`` on the
+   schematic op-amp, at no commit), so the resistor stays. The row stands unmet in the pending list. Moving more of
+   the PMOS onto pcm would cost the loop gain that its row needs.

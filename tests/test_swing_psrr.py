@@ -12,12 +12,7 @@ FREQUENCY = 100e3
 PERIODS = 2
 
 
-def write(path, columns):
-    names = list(columns)
-    data = np.column_stack([columns[name] for name in names])
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        np.savetxt(handle, data)
+from test_measure import write  # noqa: E402
 
 
 # SWING STAIRCASE
