@@ -62,10 +62,12 @@ ckint xcm.xint.ncm 0 1e-18
 ckgm xcm.xgm.ncm 0 1e-18
 
 * TIA IN THE BANDWIDTH MODES
-* The op-amp alone with the core's Rf, and Cf of 2 pF (widest mode, high bias) or 42 pF (narrowest mode, normal
-* bias), each with the 2 pF source alone and with 500 Ohm per side. Cf is ideal here, and the gm cell's output is
+* The op-amp alone, with its own bias cell, the core's Rf, and Cf of 2 pF (widest mode, high bias) or 42 pF
+* (narrowest mode, normal bias), each with the 2 pF source alone and with 500 Ohm per side. Cf is ideal here, and the gm cell's output is
 * left off, since the bandwidth array is not built yet. The break sits at the op-amp's outputs, as for the core.
-.subckt tia_mode inp inn outp outn vcm ib hb vdd params: cf=2p rs=500
+.subckt tia_mode inp inn outp outn hb vdd params: cf=2p rs=500
+iref vdd ibias 10u
+xbias ibias vcm ib vdd vdd vdd vdd 0 bias
 rsrcp srcp inp {rs}
 rsrcn srcn inn {rs}
 vsrc srcp srcn dc 0
@@ -92,12 +94,10 @@ vbtn outn tian dc 0 ac 0 180
 ibtp 0 outp dc 0 ac 0
 ibtn 0 outn dc 0 ac 0 180
 .ends tia_mode
-iref_md vdd md_ibias 10u
-xbias_md md_ibias md_vcm md_ib1 md_ib2 md_ib3 md_ib4 vdd 0 bias
-xmode_wide md_wp md_wn md_wop md_won md_vcm md_ib1 vdd vdd tia_mode cf=2p rs=1e12
-xmode_wide_rs md_wrp md_wrn md_wrop md_wron md_vcm md_ib2 vdd vdd tia_mode cf=2p rs=500
-xmode_narrow md_np md_nn md_nop md_non md_vcm md_ib3 0 vdd tia_mode cf=42p rs=1e12
-xmode_narrow_rs md_nrp md_nrn md_nrop md_nron md_vcm md_ib4 0 vdd tia_mode cf=42p rs=500
+xmode_wide md_wp md_wn md_wop md_won vdd vdd tia_mode cf=2p rs=1e12
+xmode_wide_rs md_wrp md_wrn md_wrop md_wron vdd vdd tia_mode cf=2p rs=500
+xmode_narrow md_np md_nn md_nop md_non 0 vdd tia_mode cf=42p rs=1e12
+xmode_narrow_rs md_nrp md_nrn md_nrop md_nron 0 vdd tia_mode cf=42p rs=500
 
 * OFFSET-CANCELLATION LOOP
 * Real core with the sample switch open and the integrator on. The bench drives hp and hn, and T = -v(int) / v(h).
@@ -188,18 +188,19 @@ alter @vdcp[acmag] = 0
 alter @vdcn[acmag] = 0
 
 * TIA IN THE BANDWIDTH MODES, VOLTAGE THEN CURRENT
+* The four mode circuits share nothing but vdd, so each injection drives all four at once.
 foreach mode wide wide_rs narrow narrow_rs
   alter @v.xmode_{$mode}.vbtp[acmag] = 1
   alter @v.xmode_{$mode}.vbtn[acmag] = 1
-  ac dec 40 10 1g
+end
+ac dec 40 10 1g
+foreach mode wide wide_rs narrow narrow_rs
   alter @v.xmode_{$mode}.vbtp[acmag] = 0
   alter @v.xmode_{$mode}.vbtn[acmag] = 0
   alter @i.xmode_{$mode}.ibtp[acmag] = 1
   alter @i.xmode_{$mode}.ibtn[acmag] = 1
-  ac dec 40 10 1g
-  alter @i.xmode_{$mode}.ibtp[acmag] = 0
-  alter @i.xmode_{$mode}.ibtn[acmag] = 0
 end
+ac dec 40 10 1g
 
 * LOOP GAINS
 * Tian per side: tv = -v(pin) / v(net) under voltage injection, ti = -i(pin) / i(net) under current injection
@@ -225,24 +226,24 @@ let tv = (1 - vnet) / vnet
 let ti = -ipin / (1 + ipin)
 let t_wide = (tv * ti - 1) / (tv + ti + 2)
 let a_wide = t_wide * (ac12.v(md_wop) - ac12.v(md_won)) / (ac12.v(md_wn) - ac12.v(md_wp))
-let vnet = (ac14.v(md_wrop) - ac14.v(md_wron)) / 2
-let ipin = (ac15.i(v.xmode_wide_rs.vbtn) - ac15.i(v.xmode_wide_rs.vbtp)) / 2
+let vnet = (ac12.v(md_wrop) - ac12.v(md_wron)) / 2
+let ipin = (ac13.i(v.xmode_wide_rs.vbtn) - ac13.i(v.xmode_wide_rs.vbtp)) / 2
 let tv = (1 - vnet) / vnet
 let ti = -ipin / (1 + ipin)
 let t_wide_rs = (tv * ti - 1) / (tv + ti + 2)
-let a_wide_rs = t_wide_rs * (ac14.v(md_wrop) - ac14.v(md_wron)) / (ac14.v(md_wrn) - ac14.v(md_wrp))
-let vnet = (ac16.v(md_nop) - ac16.v(md_non)) / 2
-let ipin = (ac17.i(v.xmode_narrow.vbtn) - ac17.i(v.xmode_narrow.vbtp)) / 2
+let a_wide_rs = t_wide_rs * (ac12.v(md_wrop) - ac12.v(md_wron)) / (ac12.v(md_wrn) - ac12.v(md_wrp))
+let vnet = (ac12.v(md_nop) - ac12.v(md_non)) / 2
+let ipin = (ac13.i(v.xmode_narrow.vbtn) - ac13.i(v.xmode_narrow.vbtp)) / 2
 let tv = (1 - vnet) / vnet
 let ti = -ipin / (1 + ipin)
 let t_narrow = (tv * ti - 1) / (tv + ti + 2)
-let a_narrow = t_narrow * (ac16.v(md_nop) - ac16.v(md_non)) / (ac16.v(md_nn) - ac16.v(md_np))
-let vnet = (ac18.v(md_nrop) - ac18.v(md_nron)) / 2
-let ipin = (ac19.i(v.xmode_narrow_rs.vbtn) - ac19.i(v.xmode_narrow_rs.vbtp)) / 2
+let a_narrow = t_narrow * (ac12.v(md_nop) - ac12.v(md_non)) / (ac12.v(md_nn) - ac12.v(md_np))
+let vnet = (ac12.v(md_nrop) - ac12.v(md_nron)) / 2
+let ipin = (ac13.i(v.xmode_narrow_rs.vbtn) - ac13.i(v.xmode_narrow_rs.vbtp)) / 2
 let tv = (1 - vnet) / vnet
 let ti = -ipin / (1 + ipin)
 let t_narrow_rs = (tv * ti - 1) / (tv + ti + 2)
-let a_narrow_rs = t_narrow_rs * (ac18.v(md_nrop) - ac18.v(md_nron)) / (ac18.v(md_nrn) - ac18.v(md_nrp))
+let a_narrow_rs = t_narrow_rs * (ac12.v(md_nrop) - ac12.v(md_nron)) / (ac12.v(md_nrn) - ac12.v(md_nrp))
 
 * OP-AMP GAINS IN THE CIRCUIT
 * The TIA op-amp's gain with its real load is its return ratio over the network's transfer from its output to
