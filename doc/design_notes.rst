@@ -45,8 +45,8 @@ layout and the other blocks as schematics.
 - The Miller network is 4.6 pF with about 1 kOhm per side. It sets 45 degrees or more with 42 pF of Cf, where the
   feedback factor is near 0.9.
 - hb doubles the tail and adds self-biased load for the extra 100 uA a side. The op-amp's own unity-gain frequency
-  with its load is 47 MHz normal and 82 MHz high at tt_1v20_27 (the stability testbench at commit f3fce78 on the
-  schematic, ``signoff sim``).
+  with its load is 61 MHz normal and 129 MHz high at tt_1v20_27 (``signoff sim`` of the stability testbench at
+  commit 2a657af, extracted).
 
 The rows this op-amp sets read as follows. The hold current is 0.73 to 0.83 mA over the three corners, of which
 the op-amp draws 650 to 744 uA. The loop gain at 100 kHz is 30.7 to 32.0 dB and the DC gain 53.4 to 54.4 dB. The
@@ -378,8 +378,8 @@ Supply rejection with mismatch
    The shifted PMOS half carries the supply ripple as a common-mode current of about 1 mS per side, and mismatch
    turns part of it differential. The psrr testbench's mismatch row gave 38.5 and 38.7 dB in 2 of 24 samples at
    ss_1v08_m40 against 40 dB (``signoff run --only spec`` at commit f3fce78), both at 100 kHz, where 1 MHz gave 46
-   to 48 dB. At 100 kHz the common-mode loop answers the ripple with a large common-mode swing at x1, and mismatch
-   in the devices it drives turns part of that differential. Doubling the shift's resistor, so that less of the
-   PMOS gate follows pcm at 100 kHz, made the worst of 8 samples at ss_1v08_m40 36.9 dB (``signoff sim`` on the
-   schematic op-amp, at no commit), so the resistor stays. The row stands unmet in the pending list. Moving more of
+   to 48 dB. Eight samples at ss_1v08_m40 on the schematic op-amp gave 37.0 dB at worst, 36.9 with the
+   shift's resistor doubled, 37.1 with it halved, and 34.9 with only 36% of each load on the CMFB (``signoff sim``
+   of the psrr testbench, at no commit). So the shift's corner does not set it, and the CMFB's share of the loads
+   moves it. The mechanism was not isolated further. The row stands unmet in the pending list. Moving more of
    the PMOS onto pcm would cost the loop gain that its row needs.

@@ -286,7 +286,7 @@ reviewers'. "Pending" means the covering test is listed in
      - An hb input doubles the tail and adds self-biased load for the extra current, tied low in ``keihold_core``.
        The stability testbench adds the op-amp alone with the channel's Rf and Cf of 2 pF with hb high and 42 pF
        with hb low, each with the 2 pF source alone and with 500 Ohm a side, and prints the op-amp's unity-gain
-       frequency with its load in both settings (47 and 82 MHz at tt_1v20_27). Its Cf is ideal, because the
+       frequency with its load in both settings (61 and 129 MHz at tt_1v20_27, extracted). Its Cf is ideal, because the
        bandwidth array is not built yet.
      - ``pm_tia_wide`` (59.4 deg at worst) and ``pm_tia_narrow`` (51.5 deg at worst) rows of the project at the
        three corners.
