@@ -97,6 +97,9 @@ LEVEL_DECK = """iip3_tran {name}
 {circuit}
 .ic v(hp)={hp:.9g} v(hn)={hn:.9g}
 .option {options}
+* The integrator is off and its summing nodes have no DC path. Without 1 TOhm on every node the held operating
+* point failed at ff_1v32_85, and the transient fallback started from 77 mV of held correction, not the .ic's 111.
+.option rshunt=1e12
 
 .control
 set wr_singlescale

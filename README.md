@@ -118,10 +118,10 @@ sequencer's outputs have become flops with the same timing, and KLU has moved fr
 | `rtl/` | the sequencer in SystemVerilog and its d_cosim wrapper |
 | `model/` | the channel's Verilog-A model (`keihold.va`, compiled by OpenVAF) and its fit from the leaf cells (`keihold_fit.py`) |
 | `flow/` | the sequencer's configuration, SDC and clock tree hooks for the OpenROAD flow, run by `benches/flow.py` |
-| `benches/` | ngspice testbenches, the command testbenches (`headroom.py`, `model.py`, `iip3.py`, `seq.py`, `reset.py`, `flow.py`) and `measure.py`, the figures taken from the waveforms |
+| `benches/` | ngspice testbenches, the command testbenches (`headroom.py`, `model.py`, `iip3.py`, `iip3_tran.py`, `seq.py`, `reset.py`, `flow.py`) and `measure.py`, the figures taken from the waveforms |
 | `signoff/` | the sign-off configurations, the locked limits and the open items (`signoff/pending`) |
 | `sweeps/corners.toml` | the six crossing corners, for `make corners` (outside `signoff/`, so CI does not run it) |
-| `scripts/` | designer runs behind `make sim` and `make tester`, the sweeps, the datasheet generator and the layout picture |
+| `scripts/` | designer runs behind `make sim` and `make tester`, the sweeps, the datasheet generator, the layout picture and `net_caps.py`, the side balance of an extracted netlist |
 | `doc/` | the datasheet, the design review table, design notes, sweep tables and plots (each names the run that made it) |
 
 ## Use
@@ -134,7 +134,7 @@ make model CORNER=ss_1v08_m40     # fits the model at a corner and prints its Zt
 make flow                         # the sequencer through the OpenROAD flow, prints routing violations and slack
 make datasheet                    # doc/datasheet.md and its plots, from the last whole signoff run of keihold.toml
 make test                         # pytest, signoff run on every configuration in signoff/, then the open items
-make corners                      # channel, ac, noise, drift, flag and headroom at the six crossing corners
+make corners                      # channel, ac, noise, drift, flag, headroom, stability, swing and psrr at the six crossing corners
 make mismatch                     # 64 mismatch samples of channel and flag at typical, 32 at ss_1v08_m40 and ff_1v32_85
 ```
 
@@ -154,4 +154,5 @@ environment, which runs Magic and Netgen for the extraction and LVS. `signoff ru
 last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open-items list.
 `.ci/run` installs the Python packages, builds the sequencer, the GDS and the model, and runs `make test`.
 
-Not built: the bandwidth modes (a 5-bit Cf array) and the layouts of every block but the TIA op-amp.
+Not built: the bandwidth modes (a 5-bit Cf array, and the code that drives the TIA op-amp's high-bias input, tied low
+in `keihold_core`) and the layouts of every block but the TIA op-amp.
