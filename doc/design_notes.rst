@@ -381,5 +381,7 @@ Supply rejection with mismatch
    to 48 dB. Eight samples at ss_1v08_m40 on the schematic op-amp gave 37.0 dB at worst, 36.9 with the
    shift's resistor doubled, 37.1 with it halved, and 34.9 with only 36% of each load on the CMFB (``signoff sim``
    of the psrr testbench, at no commit). So the shift's corner does not set it, and the CMFB's share of the loads
-   moves it. The mechanism was not isolated further. The row stands unmet in the pending list. Moving more of
+   moves it. Holding the correction of a cancellation instead of zero, which removes the uncancelled output
+   offset of the samples, gave 36.6 dB at worst, so the offset does not set it either. The mechanism was not
+   isolated further. The row stands unmet in the pending list. Moving more of
    the PMOS onto pcm would cost the loop gain that its row needs.
