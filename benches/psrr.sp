@@ -43,9 +43,9 @@ lhn hn xcore.vcm 1g
 
 .save v(outp) v(outn) v(vdd)
 
-* SPARSE 1.3, not the configuration's KLU, under which the held channel's operating point failed to converge. The last
-* .option line wins.
-.option sparse
+* The integrator is off and its summing nodes have no DC path, so 1 TOhm on every node keeps the operating point
+* solvable, as in the other held testbenches.
+.option rshunt=1e12
 
 .control
 * OPERATING POINT

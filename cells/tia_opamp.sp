@@ -16,12 +16,12 @@ XM3 x1p x1cm vss vss sg13_lv_nmos w=13.2u l=2u ng=4 as=2.9p ad=2.9p ps=21.6u pd=
 XM4 x1n x1cm vss vss sg13_lv_nmos w=13.2u l=2u ng=4 as=2.9p ad=2.9p ps=21.6u pd=21.6u
 XM3C x1p na vss vss sg13_lv_nmos w=13.2u l=2u ng=4 as=2.9p ad=2.9p ps=21.6u pd=21.6u
 XM4C x1n na vss vss sg13_lv_nmos w=13.2u l=2u ng=4 as=2.9p ad=2.9p ps=21.6u pd=21.6u
-* common-mode sense of the self-biased part, 1.6 MOhm each side, bypassed above about 330 kHz
+* common-mode sense of the self-biased part, 1.6 MOhm each side, bypassed above about 660 kHz
 XRCP x1p x1cm vss rppd w=0.5u l=3040u b=0
 XRCN x1n x1cm vss rppd w=0.5u l=3040u b=0
 XCBP x1p x1cm cap_cmim w=10u l=10u
 XCBN x1n x1cm cap_cmim w=10u l=10u
-* cross-coupled pair, 2.4% of the load width: it cancels about half of the first stage's output conductance for
+* cross-coupled pair, 2.5% of the load width: it cancels about half of the first stage's output conductance for
 * about 5 dB, and stays about 2x from latching
 XMXP x1p x1n vss vss sg13_lv_nmos w=0.65u l=2u ng=1 as=0.19p ad=0.19p ps=1.88u pd=1.88u
 XMXN x1n x1p vss vss sg13_lv_nmos w=0.65u l=2u ng=1 as=0.19p ad=0.19p ps=1.88u pd=1.88u
@@ -52,7 +52,7 @@ XM7 outp pgp vdd vdd sg13_lv_pmos w=36u l=0.5u ng=4 as=6.5p ad=6.5p ps=46.9u pd=
 XM8 outn pgn vdd vdd sg13_lv_pmos w=36u l=0.5u ng=4 as=6.5p ad=6.5p ps=46.9u pd=46.9u
 XM7B outp pcm vdd vdd sg13_lv_pmos w=36u l=0.5u ng=4 as=6.5p ad=6.5p ps=46.9u pd=46.9u
 XM8B outn pcm vdd vdd sg13_lv_pmos w=36u l=0.5u ng=4 as=6.5p ad=6.5p ps=46.9u pd=46.9u
-* level shift: 4.8 pF and 1.6 MOhm, corner near 19 kHz with the PMOS gate
+* level shift: 4.8 pF and 1.6 MOhm, corner near 20 kHz with the PMOS gate
 XCSP1 x1p pgp cap_cmim w=40u l=40u
 XCSP2 x1p pgp cap_cmim w=40u l=40u
 XCSN1 x1n pgn cap_cmim w=40u l=40u
@@ -78,10 +78,10 @@ XRSP outp cms vss rppd w=0.5u l=376u b=0
 XRSN outn cms vss rppd w=0.5u l=376u b=0
 XCSP outp cms cap_cmim w=18u l=18u
 XCSN outn cms cap_cmim w=18u l=18u
-* Error pair on 20 uA, twice what the loads and pcm draw from na, so it balances with the output at vcm. na drives
-* the loads' CMFB part and, through pcm, the PMOS bias. The reference reaches the pair through 500 kOhm and 7 pF,
-* a 46 kHz low-pass, because vcm follows the supply and the output common mode would follow its ripple. Each is
-* two halves, drawn one each side of the axis.
+* Error pair on 20 uA, twice the current that the diode on na needs for the loads' CMFB half and pcm, so it
+* balances with the output at vcm. na drives the loads' CMFB half and, through pcm, the PMOS bias. The reference
+* reaches the pair through 500 kOhm and 7 pF, a 46 kHz low-pass, because vcm follows the supply and the output
+* common mode would follow its ripple. Each is two halves, drawn one each side of the axis.
 XM9 sa ib vdd vdd sg13_lv_pmos w=20u l=1u ng=4 as=4.35p ad=4.35p ps=31.74u pd=31.74u
 XM11 na cms sa sa sg13_lv_pmos w=40u l=1u ng=4 as=8.7p ad=8.7p ps=61.74u pd=61.74u
 XM12 nb vcmf sa sa sg13_lv_pmos w=40u l=1u ng=4 as=8.7p ad=8.7p ps=61.74u pd=61.74u
@@ -91,7 +91,7 @@ XCFVP vcmf vss cap_cmim w=48u l=48u
 XCFVN vcmf vss cap_cmim w=48u l=48u
 XMN1 na na vss vss sg13_lv_nmos w=2.8u l=2u ng=1 as=0.81p ad=0.81p ps=6.18u pd=6.18u
 XMN3 nb nb vss vss sg13_lv_nmos w=2.8u l=2u ng=1 as=0.81p ad=0.81p ps=6.18u pd=6.18u
-* PMOS bias: about 20 uA from na into a fifth of each half of an output PMOS
+* PMOS bias: about 18 uA from na into a fifth of each half of an output PMOS
 XMPN pcm na vss vss sg13_lv_nmos w=5u l=2u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u
 XMPD pcm pcm vdd vdd sg13_lv_pmos w=7.2u l=0.5u ng=1 as=2.1p ad=2.1p ps=15.6u pd=15.6u
 

@@ -364,8 +364,9 @@ Operating point lost under KLU
    With the class-AB op-amp, the held swing testbench, the stability testbench at ss_1v08_m40 and the headroom
    testbench failed their operating point under KLU, with singular matrices reported at the integrator's and the
    sample switch's internal nodes. The same swing deck converged under SPARSE 1.3, and under KLU with a relative
-   pivot threshold of 0.1, which the configuration's options now set. The psrr testbench selects SPARSE, and the
-   swing testbench also shunts every node with 1 TOhm, which it needed at ss_1v08_m40 with the earlier op-amp.
+   pivot threshold of 0.1, which the configuration's options now set. The held testbenches (swing, psrr and
+   iip3_tran) also shunt every node with 1 TOhm, which the swing testbench needed at ss_1v08_m40 with the earlier
+   op-amp.
 
 Narrowest mode had 21 to 27 degrees
    With 2.4 pF and 1.5 kOhm of Miller compensation the op-amp gave 26, 21 and 27 degrees with 42 pF of Cf and the
@@ -385,3 +386,25 @@ Supply rejection with mismatch
    offset of the samples, gave 36.6 dB at worst, so the offset does not set it either. The mechanism was not
    isolated further. The row stands unmet in the pending list. Moving more of
    the PMOS onto pcm would cost the loop gain that its row needs.
+
+Model fit refused the class-AB op-amp
+   With the class-AB op-amp the model, seq and iip3 testbenches stopped in the fit: two poles left a 17.8% error in
+   the op-amp's gain from 1 kHz to 2 MHz (``signoff run --only spec`` at commit f3fce78), because the level shift
+   raises the gain above its 20 kHz corner. The model now carries a step in gain between two fitted corners, f_z
+   and f_q, before its two poles. The model testbench then agreed with the transistors within 0.0008 dB (the CI run
+   at commit f16090d). A test with a known step covers the fit.
+
+Held two-tone run started from the wrong correction
+   The iip3_tran testbench at ff_1v32_85 stopped because the held gates moved 33.6 mV during the tones (the CI run
+   at commit e42dfd0, extracted op-amp). Its held operating point had failed, and ngspice's transient fallback
+   began at 77 mV of held correction instead of the 111 mV of the initial condition. 1 TOhm on every node of the
+   held deck, as in the swing testbench, let the operating point converge with the initial condition kept, and the
+   run gave -6.6 dBm (``signoff sim`` of iip3_tran at ff_1v32_85, then the CI run at commit f16090d). The psrr
+   testbench, which had selected SPARSE for the same held state, now takes the same shunts.
+
+Swing read against the current that flowed
+   The first swing testbench took the gain against the input current that actually flowed. Once the output clips,
+   the inputs leave virtual ground and that current flattens too, so 1 dB of compression came only deep in
+   clipping, with a fundamental of 0.78 V against 0.69 V of peak at ss_1v08_m40 (``signoff sim`` of the swing
+   testbench, at no commit). The gain is now taken against the source's short-circuit current, and the same run
+   gave 0.68 V on the earlier op-amp.
