@@ -47,7 +47,7 @@ xch inp inn outp outn ibias clk rst_n start tm flag busy vdd 0 keihold
 Logic inputs switch at 0.45 and 0.55 of vdd, and logic outputs swing from 0 to vdd. vcm is set by the bias block
 and moves with the corner. In the held state it was 0.30 V at ss_1v08_m40, 0.48 V at tt_1v20_27 and 0.68 V at
 ff_1v32_85 at the outputs, and within 4 mV of that at the inputs (`signoff sim` of the ac testbench at commit
-9c83272, extracted TIA op-amp). The datasheet gives it from the run that made the datasheet. The correction range is +-15 uA of differential input current, 1.5 times the
+9c83272, with the earlier class-A TIA op-amp extracted; vcm comes from the bias cell, which has not changed since). The datasheet gives it from the run that made the datasheet. The correction range is +-15 uA of differential input current, 1.5 times the
 10 uA that the 10 mV source offset of the testbenches drives through 500 Ohm per side.
 
 The sequencer acts on start at the third rising clock edge after it rises, 1.0 to 1.5 us later. It then spends
@@ -63,7 +63,7 @@ The datasheet, `doc/datasheet.md`, gives each row's conditions and its main curv
 ## Results
 
 The figures below come from the `signoff run signoff/keihold.toml` that `.ci/run` made in a clean clone at commit
-f16090d, with the TIA op-amp as Magic extracts it from its drawn layout and every other block as its schematic with
+7837612, with the TIA op-amp as Magic extracts it from its drawn layout and every other block as its schematic with
 estimated wire loads. Worst is over tt_1v20_27, ss_1v08_m40 and ff_1v32_85, with 8 fixed-seed mismatch samples a
 corner where the row has samples. That run ended SIGNOFF OPEN: everything that failed is on the open-items list,
 which holds the TIA op-amp's DC gain row, recorded as out of reach after four attempts, the PSRR row with mismatch,
@@ -108,11 +108,11 @@ The TIA op-amp's DC gain row is unmet after four recorded attempts, each written
 the row's `out_of_reach`, and it stays open. The loop-gain row, open before, is met with the class-AB output stage.
 The design notes give the causes of the unmet rows.
 
-Timings on this machine's 8 cores: `.ci/run` in a clean clone took 22.1 min in all, of which the spec rows of
-`signoff/keihold.toml` took 18.6 min and its three planted faults 3.0 min. In that clone afterwards,
+Timings on this machine's 8 cores: `.ci/run` in a clean clone took 24.4 min in all, of which the spec rows of
+`signoff/keihold.toml` took 20.9 min and its three planted faults 2.9 min. In that clone afterwards,
 `make datasheet`, `make model CORNER=ff_1v32_85` and `make layout` each ran and succeeded. `make corners` took
 13.3 min with 8 runs at once at commit 2e92426, whose circuit and testbenches are those of the CI run except the
-held iip3_tran deck, which the sweep does not run (every row met at the six crossing corners but the TIA loop gain
+held iip3_tran and psrr decks' node shunts, which changed no psrr figure beyond its fifth digit (every row met at the six crossing corners but the TIA loop gain
 at ss_1v08_85, 27.4 dB, the DC gain and the stretch bandwidth; see Crossing corners). `make mismatch` was last run at
 commit a3cbd89, on the earlier class-A TIA op-amp, and has not been rerun on this one.
 
