@@ -62,10 +62,10 @@ ckint xcm.xint.ncm 0 1e-18
 ckgm xcm.xgm.ncm 0 1e-18
 
 * TIA IN THE BANDWIDTH MODES
-* The op-amp alone, with its own bias cell, the core's Rf, and Cf of 2 pF (widest mode, high bias) or 42 pF
-* (narrowest mode, normal bias), each with the 2 pF source alone and with 500 Ohm per side. Cf is ideal here, and the gm cell's output is
+* The op-amp alone, with its own bias cell, the core's Rf, and Cf of 2 pF (widest mode, high bias, the narrow
+* modes' Miller section off) or 42 pF (narrowest mode, normal bias, section on), each with the 2 pF source alone and with 500 Ohm per side. Cf is ideal here, and the gm cell's output is
 * left off, since the bandwidth array is not built yet. The break sits at the op-amp's outputs, as for the core.
-.subckt tia_mode inp inn outp outn hb vdd params: cf=2p rs=500
+.subckt tia_mode inp inn outp outn hb nc vdd params: cf=2p rs=500
 iref vdd ibias 10u
 xbias ibias vcm ib vdd vdd vdd vdd 0 bias
 rsrcp srcp inp {rs}
@@ -88,16 +88,16 @@ coutn outn 0 1p
 rload outp outn 20k
 rintp outp vcm 350k
 rintn outn vcm 350k
-xtia inn inp tiap tian vcm ib hb vdd 0 tia_opamp
+xtia inn inp tiap tian vcm ib hb nc vdd 0 tia_opamp
 vbtp outp tiap dc 0 ac 0
 vbtn outn tian dc 0 ac 0 180
 ibtp 0 outp dc 0 ac 0
 ibtn 0 outn dc 0 ac 0 180
 .ends tia_mode
-xmode_wide md_wp md_wn md_wop md_won vdd vdd tia_mode cf=2p rs=1e12
-xmode_wide_rs md_wrp md_wrn md_wrop md_wron vdd vdd tia_mode cf=2p rs=500
-xmode_narrow md_np md_nn md_nop md_non 0 vdd tia_mode cf=42p rs=1e12
-xmode_narrow_rs md_nrp md_nrn md_nrop md_nron 0 vdd tia_mode cf=42p rs=500
+xmode_wide md_wp md_wn md_wop md_won vdd 0 vdd tia_mode cf=2p rs=1e12
+xmode_wide_rs md_wrp md_wrn md_wrop md_wron vdd 0 vdd tia_mode cf=2p rs=500
+xmode_narrow md_np md_nn md_nop md_non 0 vdd vdd tia_mode cf=42p rs=1e12
+xmode_narrow_rs md_nrp md_nrn md_nrop md_nron 0 vdd vdd tia_mode cf=42p rs=500
 
 * OFFSET-CANCELLATION LOOP
 * Real core with the sample switch open and the integrator on. The bench drives hp and hn, and T = -v(int) / v(h).
@@ -114,6 +114,11 @@ cdcp dc_injp dc_hp 1
 cdcn dc_injn dc_hn 1
 vdcp dc_injp 0 dc 0 ac 0
 vdcn dc_injn 0 dc 0 ac 0 180
+
+* 1 TOhm on every node, as in the held testbenches: the operating points of the five circuits are solved as one,
+* and at tt_1v20_27 gmin and source stepping failed on them, so ngspice's transient fallback left the broken and
+* the joined core apart.
+.option rshunt=1e12
 
 .control
 * OPERATING POINT

@@ -40,7 +40,7 @@ rintp outp vcm 350k
 rintn outn vcm 350k
 
 * inp drives the inverting input, as in keihold_core
-xtia inn inp outp outn vcm ib_tia 0 vdd 0 tia_opamp
+xtia inn inp outp outn vcm ib_tia 0 0 vdd 0 tia_opamp
 
 .control
 op

@@ -49,7 +49,15 @@ xrd sc sr vss rppd w=0.5u l=84u b=0
 * the body effect left the tails in triode at ff_1v32_85, where VCM is 0.69 V.
 xmsp ds outp sc sc sg13_lv_pmos w=8u l=1u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
 xmsn ds outn sc sc sg13_lv_pmos w=8u l=1u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
-xmr ncm vcm sr sr sg13_lv_pmos w=16u l=1u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u
+xmr ncm vcmf sr sr sg13_lv_pmos w=16u l=1u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u
+* The reference reaches xmr through the same 350 kOhm and 7 pF low-pass as the TIA op-amp's CMFB reference. vcm
+* follows the supply; with the reference unfiltered here the held inputs followed vcm while the TIA outputs followed
+* the filtered copy, so the ripple drove a common-mode current through Rf that the sinks' mismatch turned
+* differential.
+xrfv1 vcm vcmf vss rppd w=0.5u l=1330u b=0
+xrfv2 vcm vcmf vss rppd w=0.5u l=1330u b=0
+xcfv1 vcmf vss cap_cmim w=48u l=48u
+xcfv2 vcmf vss cap_cmim w=48u l=48u
 * mirror load at the sinks' current density, so ncm rests at the diode's voltage
 xmds ds ds vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xmm ncm ds vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u

@@ -19,8 +19,8 @@ xbias ibias vcm ib_tia ib_int ib_gm ib_cmp vdd_bias vss bias
 
 * TIA
 * inp drives the inverting input, so a current into inp lowers v(outp, outn)
-* hb low until the bandwidth code drives it
-xtia inn inp tiap tian vcm ib_tia vss vdd_tia vss tia_opamp
+* hb and nc low until the bandwidth code drives them: normal bias, the narrow modes' Miller section off
+xtia inn inp tiap tian vcm ib_tia vss vss vdd_tia vss tia_opamp
 * Rf: four 1.25 kOhm rppd units per side, the unit the comparator ladder copies
 xrfp1 outp rfp1 vss rppd w=2u l=9.4u b=0
 xrfp2 rfp1 rfp2 vss rppd w=2u l=9.4u b=0

@@ -18,7 +18,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCHEMATIC = os.path.join(ROOT, "cells", "tia_opamp.sp")
-PORTS = ["inp", "inn", "outp", "outn", "vcm", "ib", "hb", "vdd", "vss"]
+PORTS = ["inp", "inn", "outp", "outn", "vcm", "ib", "hb", "nc", "vdd", "vss"]
 
 # SIZES
 # w and l in um and the finger count; a pair of names is drawn alike. The script stops unless the schematic agrees.
@@ -37,6 +37,12 @@ SIZES = {
     "xmsb": (4, 0.13, 1),
     "xmsc": (1, 0.13, 1),
     "xmsd": (4, 0.13, 1),
+    "xmnci": (1, 0.13, 1),
+    "xmncp": (2, 0.13, 1),
+    ("xmcp", "xmcn"): (10, 0.13, 2),
+    ("xmop", "xmon"): (1, 0.13, 1),
+    "xmrp": (4, 1, 1),
+    "xmrn": (1.2, 2, 1),
     ("xm5", "xm6"): (54, 2, 18),
     ("xm7", "xm8"): (36, 0.5, 4),
     ("xm7b", "xm8b"): (36, 0.5, 4),
@@ -46,18 +52,19 @@ SIZES = {
     "xmpn": (5, 2, 1),
     "xmpd": (7.2, 0.5, 1),
     ("xrcp", "xrcn"): (0.5, 3040),
-    ("xrbp", "xrbn"): (0.5, 3040),
+    ("xrbp", "xrbn"): (0.5, 1520),
     ("xrsp", "xrsn"): (0.5, 376),
     ("xrzp", "xrzn"): (1, 3.8),
     ("xcbp", "xcbn"): (10, 10),
     ("xcsp1", "xcsn1"): (40, 40),
     ("xcsp2", "xcsn2"): (40, 40),
     ("xcsp", "xcsn"): (18, 18),
-    ("xrfvp", "xrfvn"): (0.5, 1900),
+    ("xrfvp", "xrfvn"): (0.5, 1330),
     ("xcfvp", "xcfvn"): (48, 48),
     ("xccp1", "xccn1"): (32, 32),
     ("xccp2", "xccn2"): (32, 32),
     ("xccp3", "xccn3"): (32, 32),
+    ("xcxp", "xcxn"): (40, 40),
 }
 
 layout = db.Layout()
@@ -71,7 +78,7 @@ TRACK = 0.6         # M2 track pitch in a channel
 TRUNK = 0.8         # M3 trunk pitch
 WIDE = 0.3          # M2 track and M3 trunk width
 SEGMENT = 120.0     # longest rppd bar; longer resistors are drawn as series bars
-SIDES = (("inn", "inp"), ("x1n", "x1p"), ("outn", "outp"), ("pgn", "pgp"), ("zn", "zp"))
+SIDES = (("inn", "inp"), ("x1n", "x1p"), ("outn", "outp"), ("pgn", "pgp"), ("zn", "zp"), ("zcn", "zcp"))
 TWIN = {net: other for first, second in SIDES for net, other in ((first, second), (second, first))}
 LEFT = {first for first, _ in SIDES}    # the n nets, drawn left of the axis
 
@@ -523,17 +530,18 @@ def trunks():
 # well, then resistors and two rows of capacitors. Shared devices sit on the axis; twins are (p side, n side) from
 # the axis outward.
 ROWS = [
-    ("nmos", "vss", ["xmpn", "xmn1", "xmhi", "xmsc", "xmsd", "xmn3"],
-     [("xmxp", "xmxn"), ("xm3", "xm4"), ("xm3c", "xm4c"), ("xm3h", "xm4h"), ("xm5", "xm6")]),
-    ("pmos", "vdd", ["xmpd", "xmhp", "xmsa", "xmt2", "xmb", "xmt", "xmsb", "xm9"],
+    ("nmos", "vss", ["xmpn", "xmn1", "xmhi", "xmsc", "xmrn", "xmnci", "xmsd", "xmn3"],
+     [("xmxp", "xmxn"), ("xm3", "xm4"), ("xm3c", "xm4c"), ("xm3h", "xm4h"), ("xm5", "xm6"), ("xmop", "xmon"),
+      ("xmcp", "xmcn")]),
+    ("pmos", "vdd", ["xmpd", "xmhp", "xmsa", "xmt2", "xmrp", "xmb", "xmncp", "xmt", "xmsb", "xm9"],
      [("xmip", "xmin"), ("xm7b", "xm8b"), ("xm7", "xm8")]),
     ("pair", "sa", ("xm11", "xm12")),
     ("pair", "tail", ("xm1", "xm2")),
     ("rppd", [("xrzp", "xrzn"), ("xrsp", "xrsn"), ("xrfvp", "xrfvn"), ("xrbp", "xrbn"), ("xrcp", "xrcn")]),
-    ("cmim", [("xcbp", "xcbn"), ("xccp1", "xccn1"), ("xccp2", "xccn2"), ("xccp3", "xccn3")]),
+    ("cmim", [("xcbp", "xcbn"), ("xccp1", "xccn1"), ("xccp2", "xccn2"), ("xccp3", "xccn3"), ("xcxp", "xcxn")]),
     ("cmim", [("xcsp", "xcsn"), ("xcfvp", "xcfvn"), ("xcsp1", "xcsn1"), ("xcsp2", "xcsn2")]),
 ]
-BAND = 7.0          # half-width kept clear of MIM wiring on the axis for the shared trunks
+BAND = 8.5          # half-width kept clear of MIM wiring on the axis for the shared trunks
 
 
 def floorplan(rows):

@@ -74,7 +74,7 @@ rintn outn vcm 350k
 * zero-volt probes in the op-amp's input leads
 vprobep inp ainp dc 0
 vproben inn ainn dc 0
-xtia ainn ainp outp outn vcm ib_tia 0 vdd 0 tia_opamp
+xtia ainn ainp outp outn vcm ib_tia 0 0 vdd 0 tia_opamp
 
 .control
 set wr_singlescale

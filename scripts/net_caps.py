@@ -6,9 +6,9 @@ import re
 import sys
 
 PAIRS = (("inp", "inn"), ("x1p", "x1n"), ("outp", "outn"), ("pgp", "pgn"))
-SIDE_P = ("inp", "x1p", "outp", "pgp", "zp")
-SIDE_N = ("inn", "x1n", "outn", "pgn", "zn")
-SHARED = ("x1cm", "cms", "vcm", "pcm", "na")
+SIDE_P = ("inp", "x1p", "outp", "pgp", "zp", "zcp")
+SIDE_N = ("inn", "x1n", "outn", "pgn", "zn", "zcn")
+SHARED = ("x1cm", "cms", "vcm", "pcm", "na", "lrep")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
