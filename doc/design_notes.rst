@@ -35,15 +35,22 @@ layout and the other blocks as schematics.
 - The first-stage loads are 2 um long like the output NMOS (54/2 um), so the output current is a fixed multiple of
   the tail current and does not follow the loads' Vgs. Half of each load is self-biased from the first stage's
   common mode through 1.6 MOhm, and half is driven by the CMFB error node na. The self-biased half keeps the first
-  stage latch-free: with the pair cut off, the loads turn off and the 4 uA injectors lift x1.
+  stage latch-free: with the pair cut off, the loads turn off and the 4 uA injectors lift x1. Its sense node x1cm
+  has 5 pF to a replica of its own level (4 uA into a diode at the loads' density), so above about 40 kHz the
+  loads' gates hold still while x1 moves in common mode, and the loads' mismatch does not turn that move
+  differential (the failure note on supply rejection with mismatch below).
 - Half of each output PMOS follows x1 through 4.8 pF and takes its DC from pcm through 1.6 MOhm, a corner near
   19 kHz. The other half takes pcm directly, so the CMFB reaches the output without the shift's delay. pcm is a
   diode fed from na, so the PMOS current follows the NMOS current through the CMFB.
-- The CMFB senses the outputs through 200 kOhm and 0.5 pF a side and compares them with vcm through a 500 kOhm and
-  7 pF low-pass. vcm follows the supply by design, and without the filter the output common mode followed its
-  ripple at +2.3 to +4.4 dB.
-- The Miller network is 4.6 pF with about 1 kOhm per side. It sets 45 degrees or more with 42 pF of Cf, where the
-  feedback factor is near 0.9.
+- The CMFB senses the outputs through 200 kOhm and 0.5 pF a side and compares them with vcm through a 350 kOhm and
+  7 pF low-pass (65 kHz). vcm follows the supply by design, and without the filter the output common mode followed
+  its ripple at +2.3 to +4.4 dB. The gm cell's CMFB, which holds the TIA inputs, takes its reference through the
+  same low-pass, so the two ends of Rf ripple alike.
+- The Miller network is 3.1 pF with about 1 kOhm per side in every mode. An nc input adds 1.5 pF for the narrow
+  modes, 4.6 pF in all, which sets 45 degrees or more with 42 pF of Cf, where the feedback factor is near 0.9. Its
+  switch, 10/0.13 um, sits at the output, whose common mode is VCM (0.3 V at ss_1v08_m40), because at x1, near
+  mid-supply, an NMOS switch would barely turn on. Off, a small switch ties the section's plates together, so it
+  neither holds charge nor loads x1. ``keihold_core`` ties nc low, the setting of the default mode.
 - hb doubles the tail and adds self-biased load for the extra 100 uA a side. The op-amp's own unity-gain frequency
   with its load is 61 MHz normal and 129 MHz high at tt_1v20_27 (``signoff sim`` of the stability testbench at
   commit 2a657af, extracted).
@@ -376,16 +383,53 @@ Narrowest mode had 21 to 27 degrees
    transistor IIP3.
 
 Supply rejection with mismatch
-   The shifted PMOS half carries the supply ripple as a common-mode current of about 1 mS per side, and mismatch
-   turns part of it differential. The psrr testbench's mismatch row gave 38.5 and 38.7 dB in 2 of 24 samples at
-   ss_1v08_m40 against 40 dB (``signoff run --only spec`` at commit f3fce78), both at 100 kHz, where 1 MHz gave 46
-   to 48 dB. Eight samples at ss_1v08_m40 on the schematic op-amp gave 37.0 dB at worst, 36.9 with the
-   shift's resistor doubled, 37.1 with it halved, and 34.9 with only 36% of each load on the CMFB (``signoff sim``
-   of the psrr testbench, at no commit). So the shift's corner does not set it, and the CMFB's share of the loads
-   moves it. Holding the correction of a cancellation instead of zero, which removes the uncancelled output
-   offset of the samples, gave 36.6 dB at worst, so the offset does not set it either. The mechanism was not
-   isolated further. The row stands unmet in the pending list. Moving more of
-   the PMOS onto pcm would cost the loop gain that its row needs.
+   The psrr testbench's mismatch row gave 38.5 and 38.7 dB in 2 of 24 samples at ss_1v08_m40 against 40 dB
+   (``signoff run --only spec`` at commit f3fce78), both at 100 kHz. The shift's corner did not set it (its
+   resistor doubled and halved gave 36.9 and 37.1 dB against 37.0 on eight schematic samples), nor did the
+   uncancelled offset (36.6 dB with a held cancellation). A 1% step in the width of one side's device, device by
+   device, with mismatch off (``signoff sim`` of the psrr testbench on the schematic at ss_1v08_m40, deck edited,
+   at no commit) found two paths:
+
+   - The shifted PMOS half takes the whole ripple as gate drive, so the CMFB moves x1 by 0.29 V per volt of ripple
+     at 100 kHz to balance it in the output NMOS. The loads' gates, x1cm and na, moved 0.26 V/V with it, and a 1%
+     step in the self-biased or the CMFB load gave 40.5 and 41.1 dB.
+   - The gm cell's CMFB held the TIA inputs to the unfiltered vcm while the TIA outputs followed the filtered
+     reference, so the ripple drove a common-mode current through Rf that the gm sinks carried. A 1% step in one
+     sink gave 46.1 dB.
+
+   Fixes: 5 pF from x1cm to a replica of its level holds the loads' gates still above about 40 kHz, and the gm cell's
+   reference now passes the same low-pass as the TIA's. x1cm and na then move 0.11 and 0.09 V/V, and the same steps
+   give 48.6, 50.1 and 56.4 dB; eight samples on the schematic gave 45.2 dB at worst. A first try with 10 pF from
+   x1cm to vss left the power-up unsettled after 30 us at ss_1v08_m40, because x1cm then starts from 0 V through 0.8
+   MOhm. The replica, 4 uA into a diode at the loads' density, rises with the supply; at 1.05 um wide it lay 16 to 18
+   mV above x1cm, and at 1.2 um it lies within 4 mV at the three corners. With both reference filters at 500 kOhm the
+   power-up took 19.3 us at ss_1v08_m40 against 20, so both are now 350 kOhm and 7 pF (65 kHz). With them and 5 pF on
+   x1cm the power-up takes 12.4 us there, and the output common mode ripples at -6.5 dB (all ``signoff sim`` on the
+   schematic, at no commit). Making the pcm diode a current source above 40 kHz, so the CMFB would balance the ripple
+   through the PMOS, gave 45 dB on one sample, but the stability testbench then read 21 deg of common-mode margin at
+   ss_1v08_m40 (schematic), and the trial was dropped. The extracted figures are in the design review, entry D34,
+   D42.
+
+Power-up settling past 20 us at tt and ff
+   With the sense node held to the replica, the spec run at tt_1v20_27 and ff_1v32_85 gave 22.1 and 20.9 us of
+   power-up settling against 20 (``signoff run --only spec`` at no commit, extracted op-amp, before commit
+   5229fc1). The output common mode overshot vcm by 25 and 50 mV near 10 us and fell back with a 5 us time
+   constant. The shifted PMOS gates take their level from pcm through the shift's resistor, 1.6 MOhm into 4.8 pF,
+   about 8 us, so for the first microseconds the shifted half pulled the outputs up, the CMFB lifted x1 against
+   it, and x1cm charged up with x1 and let go only through its own 4 us. A smaller hold capacitor alone gave 19.3
+   us at ff_1v32_85, and the replica's level corrected to within 4 mV changed nothing (schematic, at no commit).
+   The shift's resistor is now 0.8 MOhm, a corner near 40 kHz, and the power-up takes 15.7, 12.0 and 12.4 us at
+   tt_1v20_27, ss_1v08_m40 and ff_1v32_85 (``signoff sim`` of the startup testbench at commit 5229fc1,
+   extracted). The loop gain at 100 kHz stays 32.4 dB or more.
+
+Stability testbench lost its operating point at tt_1v20_27
+   In the same spec run the stability testbench at tt_1v20_27 printed 0 deg for the TIA, integrator and
+   offset-cancellation loops and for the widest mode. Gmin and source stepping had failed, with singular matrices
+   named at the narrow modes' Miller section (zcn) among others, and ngspice's transient fallback left the broken
+   core 25 mV and the inductor-closed core 0.77 V from the joined one, so the testbench's own checks voided those
+   margins. 1 TOhm on every node, as the held testbenches already have, let each operating point converge by
+   gmin stepping at every corner; the margins at tt_1v20_27 then read 91.5, 90.0 and 88.8 deg (``signoff sim`` at
+   commit 5229fc1, extracted).
 
 Model fit refused the class-AB op-amp
    With the class-AB op-amp the model, seq and iip3 testbenches stopped in the fit: two poles left a 17.8% error in
