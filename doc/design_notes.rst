@@ -29,7 +29,7 @@ TIA op-amp
 ----------
 
 The TIA op-amp is a two-stage Miller amplifier with a PMOS input pair (400/1.2 um, 200 uA) and a class-AB output.
-Its figures below come from the ``signoff run --only spec`` at commit f3fce78, with the op-amp extracted from its
+Its figures below come from the ``signoff run --only spec`` at commit 5229fc1, with the op-amp extracted from its
 layout and the other blocks as schematics.
 
 - The first-stage loads are 2 um long like the output NMOS (54/2 um), so the output current is a fixed multiple of
@@ -39,8 +39,8 @@ layout and the other blocks as schematics.
   has 5 pF to a replica of its own level (4 uA into a diode at the loads' density), so above about 40 kHz the
   loads' gates hold still while x1 moves in common mode, and the loads' mismatch does not turn that move
   differential (the failure note on supply rejection with mismatch below).
-- Half of each output PMOS follows x1 through 4.8 pF and takes its DC from pcm through 1.6 MOhm, a corner near
-  19 kHz. The other half takes pcm directly, so the CMFB reaches the output without the shift's delay. pcm is a
+- Half of each output PMOS follows x1 through 4.8 pF and takes its DC from pcm through 0.8 MOhm, a corner near
+  40 kHz. The other half takes pcm directly, so the CMFB reaches the output without the shift's delay. pcm is a
   diode fed from na, so the PMOS current follows the NMOS current through the CMFB.
 - The CMFB senses the outputs through 200 kOhm and 0.5 pF a side and compares them with vcm through a 350 kOhm and
   7 pF low-pass (65 kHz). vcm follows the supply by design, and without the filter the output common mode followed
@@ -55,38 +55,46 @@ layout and the other blocks as schematics.
   with its load is 61 MHz normal and 129 MHz high at tt_1v20_27 (``signoff sim`` of the stability testbench at
   commit 2a657af, extracted).
 
-The rows this op-amp sets read as follows. The hold current is 0.73 to 0.83 mA over the three corners, of which
-the op-amp draws 650 to 744 uA. The loop gain at 100 kHz is 30.7 to 32.0 dB and the DC gain 53.4 to 54.4 dB. The
-margins are 110.6 deg differential, 65.2 deg common mode, 51.5 deg in the narrowest mode and 59.4 deg in the
-widest, each at its worst corner. The output swing is at least 0.93 V peak at 1 dB compression. The PSRR is 84.7 dB
-with no mismatch, and the output common mode ripples at -4.5 to -6.3 dB of the supply. The input noise is
-2.53 pA/rtHz at worst, of which the op-amp gives 0.87.
+The rows this op-amp sets read as follows. The hold current is 0.74 to 0.84 mA over the three corners, of which
+the op-amp draws 654 to 749 uA. The loop gain at 100 kHz is 32.4 to 33.6 dB and the DC gain 53.4 to 54.4 dB. The
+margins are 90.0 deg differential, 47.2 deg common mode, 50.1 deg in the narrowest mode and 52.7 deg in the
+widest, each at its worst corner; the common-mode margin was 65.2 deg with all 4.6 pF of Miller capacitance in the
+default mode, and it falls with the Miller capacitance because the CMFB acts through the same second stage. The
+output swing is at least 0.78 V peak at 1 dB compression. The PSRR is 94.3 dB at worst with no mismatch and 45.1 dB
+at worst over 24 mismatch samples, and the output common mode ripples at -4.2 to -6.7 dB of the supply. The input
+noise is 2.53 pA/rtHz at worst, of which the op-amp gives 0.87. The power-up settles in 12.0 to 15.7 us.
 
 The transistor two-tone testbench (``signoff sim`` of iip3_tran at commit 898c5f4, previous op-amp, and at commit
-d6203e1, this one) reads the out-of-band IIP3 from -36 and -42 dBm tones, where the IM3 slope is within 3 +- 0.15 at
-every corner. At -30 dBm the slope reached 3.59 at ss_1v08_m40. Replacing devices by their small-signal equivalents
-in a copy of the tt_1v20_27 run on the previous op-amp's schematic showed where the IM3 comes from. The input pair
-left alone gave 934 uV, M5 and M6 alone 272 uV, the loads and cross pair alone 14 uV, and none of them 1.7 uV,
-against 828 uV with all. About 20 and 26 mV of the two tones sit across the weak-inversion pair, because the
-op-amp has only 14 and 11 dB of first-stage gain at 10 and 19.9 MHz. The previous op-amp gave 0.4 dBm at
-tt_1v20_27. This one gives -6.0 dBm at tt_1v20_27 and -5.5 dBm at ss_1v08_m40, because the 4.6 pF that the
-narrowest mode needs lowered its gain at 10 MHz. A wider linear range at the input costs either current, which the
-hold-current row has no room for, or degeneration noise, which the op-amp's 0.9 pA/rtHz budget has no room for. The
-row stays unmet, and the bandwidth modes could switch the extra Miller capacitance in only for the narrow modes.
+d6203e1, the class-AB op-amp with 4.6 pF) reads the out-of-band IIP3 from -36 and -42 dBm tones, where the IM3
+slope is within 3 +- 0.15 at every corner. At -30 dBm the slope reached 3.59 at ss_1v08_m40. Replacing devices by
+their small-signal equivalents in a copy of the tt_1v20_27 run on the previous op-amp's schematic showed where the
+IM3 comes from. The input pair left alone gave 934 uV, M5 and M6 alone 272 uV, the loads and cross pair alone
+14 uV, and none of them 1.7 uV, against 828 uV with all. About 20 and 26 mV of the two tones sit across the
+weak-inversion pair, because the op-amp has only 14 and 11 dB of first-stage gain at 10 and 19.9 MHz. The previous
+op-amp gave 0.4 dBm at tt_1v20_27; the class-AB op-amp with 4.6 pF in every mode gave -6.0 dBm at tt_1v20_27 and
+-5.5 at ss_1v08_m40, because that capacitance lowered its gain at 10 MHz. A wider linear range at the input costs
+either current, which the hold-current row has no room for, or degeneration noise, which the op-amp's 0.9 pA/rtHz
+budget has no room for. So the gain at 10 MHz is where the op-amp was made more linear: the 1.5 pF that only the
+narrow modes need is now switched in by nc, and the default mode keeps 3.1 pF. On the schematic at tt_1v20_27 the
+IM3 at -36 dBm fell from 415 to 236 uV and the IIP3 rose from -5.7 to -3.3 dBm (``signoff sim``, at no commit); a
+first version that held the section's output plate at vss when off, and so hung 1.5 pF on x1, gave -4.1 dBm. The
+extracted figures are -3.7, -3.2 and -4.4 dBm at tt_1v20_27, ss_1v08_m40 and ff_1v32_85 (commit 5229fc1), with
+slopes of 3.006 to 3.010. The stretch row of 9 dBm stays unmet. The stretch bandwidth at ss_1v08_m40 rose with it
+from 1.50 to 1.67 MHz.
 
 TIA op-amp layout
 -----------------
 
 ``layout/tia_opamp.py`` reads the devices, sizes and nets from ``cells/tia_opamp.sp``, checks them against its one
-table of sizes, and places the kit's PCells in rows, bottom to top: NMOS on the substrate tie, PMOS on vdd, the
-CMFB pair on its sa well, the input pair on its tail well, the rppd row and two MIM rows. Every shape passes
-through one function that mirrors it about the input pair's axis, and each n-side device is the mirror image of its
-p-side twin in every row, resistors and capacitors included. Shared devices sit on the axis, and the two halves of
-the CMFB reference's resistor and capacitor sit one each side. Each row has a channel of Metal2 tracks above it.
-Side pairs of nets (inp and inn, x1p and x1n, outp and outn, pgp and pgn, zp and zn) run on tracks of equal length
-at mirrored places, each between two tie tracks so that both nets of a pair have the same neighbours. Shared nets
-run on Metal3 trunks in a band on the axis, and side nets on trunks at mirrored places beyond the rows. Ports are
-labelled on Metal1 at the foot of their trunks.
+table of sizes, and places the kit's PCells in rows, bottom to top: NMOS on the substrate tie, PMOS on vdd, the CMFB
+pair on its sa well, the input pair on its tail well, the rppd row and two MIM rows. Every shape passes through one
+function that mirrors it about the input pair's axis, and each n-side device is the mirror image of its p-side twin
+in every row, resistors and capacitors included. Shared devices sit on the axis, and the two halves of the CMFB
+reference's resistor and capacitor sit one each side. Each row has a channel of Metal2 tracks above it. Side pairs of
+nets (inp and inn, x1p and x1n, outp and outn, pgp and pgn, zp and zn, zcp and zcn) run on tracks of equal length at
+mirrored places, each between two tie tracks so that both nets of a pair have the same neighbours. Shared nets run on
+Metal3 trunks in a band on the axis, and side nets on trunks at mirrored places beyond the rows. Ports are labelled
+on Metal1 at the foot of their trunks.
 
 The input pair is drawn as units of two fingers in the order D ABBA ABBA ... D, with a dummy unit at each end whose
 gate, drain and source sit on the tail. The script computes both devices' centroids and stops unless they coincide
@@ -94,11 +102,12 @@ within 10 nm. Every PMOS well sits on its device's bulk net, and the script stop
 well's tie. Long rppd resistors are drawn as series bars, joined alternately at the top and the bottom, which LVS
 merges back.
 
-From the extracted netlist of the ``signoff run`` of the TIA op-amp's configuration at commit c7461c5, read with
-``scripts/net_caps.py``, each side pair's total capacitance is within 1.8% (inp 156.2 against inn 153.5 fF, x1p
-340.9 against 339.1, outp 202.1 against 201.7, pgp and pgn 127.5 each). Each shared net couples to the two sides
-within 1.4 fF of each other: x1cm 25.5 against 25.0 fF, cms 3.6 against 4.9, vcm 1.5 against 0.2, pcm 8.2 against
-8.5, na 0.9 each. The cell measures 336.9 by 301.7 um.
+From the extracted netlist of the ``signoff run`` of the TIA op-amp's configuration at commit 5229fc1, read with
+``scripts/net_caps.py``, each side pair's total capacitance is within 1.7% (inp 157.7 against inn 155.0 fF, x1p 358.5
+against 357.8, outp 233.4 against 232.9, pgp and pgn 129.7 each). Each shared net couples to the two sides within 1.1
+fF of each other: x1cm 67.0 each, cms 3.4 against 4.3, vcm 1.2 against 0.2, pcm 7.8 against 7.2, na 0.9 each, lrep
+19.5 against 20.5. The cell measures 347.1 by 313.9 um, 108,950 um2; the replica, its 5 pF and the narrow modes'
+switches added 7,300 um2.
 
 Verilog-A model
 ---------------

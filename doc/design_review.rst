@@ -232,20 +232,23 @@ reviewers'. "Pending" means the covering test is listed in
        transistors the held core gave about -0.3 dBm at tt_1v20_27 with -30 dBm tones.
      - The ``iip3_tran`` testbench drives the held core with two tones of equal available power at 10 and 19.9 MHz
        from 500 Ohm a side, at -36 and -42 dBm, reads IM3 at 100 kHz and fails a run whose IM3 slope is off 3 by more
-       than 0.3. Stage by stage, the weak-inversion input pair makes most of the IM3 and the output NMOS a smaller,
-       partly cancelling share. The op-amp was not made more linear: a wider input range costs current or noise that
-       their rows have no room for, and the larger Miller capacitance of the narrowest mode lowered the figure to
-       -6.0 dBm. The design notes give the figures.
+       than 0.3. Stage by stage, the weak-inversion input pair makes most of the IM3, from the tones' error voltage
+       across it, and the output NMOS a smaller, partly cancelling share. A wider input range costs current or
+       noise that their rows have no room for, so the op-amp was made more linear through its gain at 10 MHz: the
+       1.5 pF of Miller capacitance that only the narrow modes need is switched in by an nc input, and the default
+       mode keeps 3.1 pF. The figure rose from -6.0 to -3.7 dBm at tt_1v20_27 (-3.2 to -4.4 dBm over the three
+       corners). The design notes give the figures.
      - ``oob_iip3_transistor`` stretch row of the project at the three corners, listed unmet in
        ``signoff/pending``. Tests with a known cubic, gain referral and slope checks in ``tests/test_iip3_tran.py``.
    * - D31, D41
      - high
      - The class-A output stage gave 14 dB at ss_1v08_m40 while its PMOS loads carried the same current and gave
        nothing, and a floating level shift does not fit in 1.08 V.
-     - Half of each output PMOS follows x1 through a 4.8 pF capacitive shift with its corner near 19 kHz, and half
-       takes the CMFB's pcm line. The output NMOS is 2 um long and the cross-coupled pair is larger. Recorded as the
-       fourth attempt at each gain row.
-     - ``tia_loop_gain`` row, met at 30.7 to 32.0 dB. ``tia_gain_dc`` row, 53.4 to 54.4 dB, stands unmet with four
+     - Half of each output PMOS follows x1 through a 4.8 pF capacitive shift, and half takes the CMFB's pcm line.
+       The output NMOS is 2 um long and the cross-coupled pair is larger. Recorded as the fourth attempt at each gain
+       row. The shift's corner, first near 19 kHz, is now near 40 kHz, because its slower bias held the power-up
+       past 20 us once the first stage's sense node was held still.
+     - ``tia_loop_gain`` row, met at 32.4 to 33.6 dB. ``tia_gain_dc`` row, 53.4 to 54.4 dB, stands unmet with four
        attempt records.
    * - D32, D41
      - medium, high
@@ -257,8 +260,8 @@ reviewers'. "Pending" means the covering test is listed in
        again. The stability testbench breaks that loop at na, the error pair's output, from which every CMFB path
        starts. The channel testbench prints the supply current of each block beside idd_hold_ma, read from 0 V
        probes on each block's supply in ``keihold_core``, and fails unless they add up to the total.
-     - ``hold_current_all_corners`` row of the project (0.73 to 0.83 mA) and ``stability_tia_cm`` (65.2 deg at
-       worst), at the three corners. Tests of the block currents in ``tests/test_measure.py``.
+     - ``hold_current_all_corners`` row of the project (0.74 to 0.84 mA) and ``stability_tia_cm`` (47.2 deg at
+       worst, ff_1v32_85), at the three corners. Tests of the block currents in ``tests/test_measure.py``.
    * - D34, D42
      - medium
      - The TIA op-amp's MIM and rppd rows were not mirrored, the shifted PMOS gates of a class-AB stage follow x1,
@@ -266,27 +269,33 @@ reviewers'. "Pending" means the covering test is listed in
      - Every row of the layout is mirrored about the input pair's axis, capacitors and resistors included, with side
        pairs on tracks of equal length and shared nets on the axis. The ``psrr`` testbench puts a ripple on vdd of
        the held channel at 100 kHz and 1 MHz and prints the ripple over the differential output and the output
-       common mode over the ripple. Half of each output PMOS on pcm and a 46 kHz low-pass on the CMFB's reference
-       keep the output common mode below the supply's ripple.
-     - ``psrr_dm`` (84.7 dB at worst), ``psrr_dm_mismatch`` (38.5 dB in 2 of 24 samples, listed unmet in
-       ``signoff/pending``) and ``psrr_cm`` (-4.5 dB at worst) rows of the project at the three corners, on the
-       extracted op-amp.
+       common mode over the ripple. Half of each output PMOS on pcm and a 65 kHz low-pass on the CMFB's reference
+       keep the output common mode below the supply's ripple. With mismatch the row first read 38.5 dB: the CMFB
+       moved x1 to balance the shifted PMOS half against the ripple, and the first-stage loads' mismatch turned
+       that differential, and the gm cell held the TIA inputs to an unfiltered reference, so its sinks carried a
+       common-mode current through Rf. The loads' sense node now has 5 pF to a replica of its level, and the gm
+       cell's reference passes the TIA's low-pass.
+     - ``psrr_dm`` (94.3 dB at worst), ``psrr_dm_mismatch`` (45.1 dB at worst over 24 samples) and ``psrr_cm``
+       (-4.2 dB at worst) rows of the project at the three corners, on the extracted op-amp, ``signoff run --only
+       spec`` at commit 5229fc1.
    * - D37
      - low
      - No output swing was stated. At ss_1v08_m40 the output clipped near 0.62 V a side of peak difference.
      - The ``swing`` testbench steps a 100 kHz tone on the held channel from 10 to 400 mV of emf and takes the gain
        against the source's short-circuit current, emf over 1 kOhm, so compression shows where the output clips and
        not where the inputs leave virtual ground. It prints the output amplitude at 1 dB of compression.
-     - ``output_swing`` row of the project (at least 0.4 V peak differential, 0.93 V at worst) at the three corners.
+     - ``output_swing`` row of the project (at least 0.4 V peak differential, 0.78 V at worst, ss_1v08_m40,
+       against 0.93 V before the changes of commit 5229fc1, whose cause was not isolated) at the three corners.
        Tests with known compressions in ``tests/test_swing_psrr.py``.
    * - D39
      - high
      - The op-amp must serve Cf from about 2 pF (feedback factor near 0.3) to about 42 pF (near 0.9), and the modes
        above 5 MHz need about twice its unity-gain frequency.
-     - An hb input doubles the tail and adds self-biased load for the extra current, tied low in ``keihold_core``.
-       The stability testbench adds the op-amp alone with the channel's Rf and Cf of 2 pF with hb high and 42 pF
-       with hb low, each with the 2 pF source alone and with 500 Ohm a side, and prints the op-amp's unity-gain
-       frequency with its load in both settings (61 and 129 MHz at tt_1v20_27, extracted). Its Cf is ideal, because the
-       bandwidth array is not built yet.
-     - ``pm_tia_wide`` (59.4 deg at worst) and ``pm_tia_narrow`` (51.5 deg at worst) rows of the project at the
-       three corners.
+     - An hb input doubles the tail and adds self-biased load for the extra current, and an nc input adds 1.5 pF to
+       the 3.1 pF of Miller capacitance for the narrow modes; both are tied low in ``keihold_core``. The stability
+       testbench adds the op-amp alone with the channel's Rf and Cf of 2 pF with hb high and nc low, and 42 pF with
+       hb low and nc high, each with the 2 pF source alone and with 500 Ohm a side, and prints the op-amp's
+       unity-gain frequency with its load in both settings (61 and 129 MHz at tt_1v20_27, extracted). Its Cf is
+       ideal, because the bandwidth array is not built yet.
+     - ``pm_tia_wide`` (52.7 deg at worst) and ``pm_tia_narrow`` (50.1 deg at worst) rows of the project at the
+       three corners, ``signoff run --only spec`` at commit 5229fc1.

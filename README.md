@@ -161,5 +161,6 @@ environment, which runs Magic and Netgen for the extraction and LVS. `signoff ru
 last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open-items list.
 `.ci/run` installs the Python packages, builds the sequencer, the GDS and the model, and runs `make test`.
 
-Not built: the bandwidth modes (a 5-bit Cf array, and the code that drives the TIA op-amp's high-bias input, tied low
-in `keihold_core`) and the layouts of every block but the TIA op-amp.
+Not built: the bandwidth modes (a 5-bit Cf array, and the code that drives the TIA op-amp's high-bias input hb and
+its narrow modes' Miller section nc, both tied low in `keihold_core`) and the layouts of every block but the TIA
+op-amp.
