@@ -79,9 +79,9 @@ XCCP2 zp outp cap_cmim w=32u l=32u
 XCCN1 zn outn cap_cmim w=32u l=32u
 XCCN2 zn outn cap_cmim w=32u l=32u
 * nc adds 1.5 pF for the narrow modes, 4.6 pF in all, for 45 deg with 42 pF of Cf at a feedback factor near 0.9.
-* The switch sits at the output, where the source is at VCM, 0.3 V at ss_1v08_m40, and 10/0.13 um gives about
-* 200 Ohm there; at x1, near mid-supply, it would barely turn on. Off, a small switch ties the section's plates together,
-* so it holds no charge and loads nothing.
+* The switch sits at the output, where its source is at VCM, and 10/0.13 um gives 240 to 340 Ohm over the three
+* corners; at x1, near mid-supply, it would barely turn on. Off, a small switch ties the section's plates
+* together, so it holds no charge and loads nothing.
 XMNCI ncn nc vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNCP ncn nc vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCCP3 zp zcp cap_cmim w=32u l=32u

@@ -48,12 +48,13 @@ layout and the other blocks as schematics.
   same low-pass, so the two ends of Rf ripple alike.
 - The Miller network is 3.1 pF with about 1 kOhm per side in every mode. An nc input adds 1.5 pF for the narrow
   modes, 4.6 pF in all, which sets 45 degrees or more with 42 pF of Cf, where the feedback factor is near 0.9. Its
-  switch, 10/0.13 um, sits at the output, whose common mode is VCM (0.3 V at ss_1v08_m40), because at x1, near
-  mid-supply, an NMOS switch would barely turn on. Off, a small switch ties the section's plates together, so it
-  neither holds charge nor loads x1. ``keihold_core`` ties nc low, the setting of the default mode.
+  switch, 10/0.13 um and 240 to 340 Ohm, sits at the output, whose common mode is VCM (0.3 V at ss_1v08_m40), because
+  at x1, near mid-supply, an NMOS switch would barely turn on. Off, a small switch ties the section's plates
+  together, so it neither holds charge nor loads x1. ``keihold_core`` ties nc low, the setting of the default mode.
+  The switch's resistance is from a DC operating point of the device alone at each corner's VCM.
 - hb doubles the tail and adds self-biased load for the extra 100 uA a side. The op-amp's own unity-gain frequency
-  with its load is 61 MHz normal and 129 MHz high at tt_1v20_27 (``signoff sim`` of the stability testbench at
-  commit 2a657af, extracted).
+  with its load is 61 MHz normal and 129 MHz high at tt_1v20_27 (normal with the narrow modes' section on; ``signoff
+  sim`` of the stability testbench at commit 5229fc1, extracted).
 
 The rows this op-amp sets read as follows. The hold current is 0.74 to 0.84 mA over the three corners, of which
 the op-amp draws 654 to 749 uA. The loop gain at 100 kHz is 32.4 to 33.6 dB and the DC gain 53.4 to 54.4 dB. The
