@@ -63,58 +63,56 @@ The datasheet, `doc/datasheet.md`, gives each row's conditions and its main curv
 ## Results
 
 The figures below come from the `signoff run signoff/keihold.toml` that `.ci/run` made in a clean clone at commit
-7837612, with the TIA op-amp as Magic extracts it from its drawn layout and every other block as its schematic with
+e0214f5, with the TIA op-amp as Magic extracts it from its drawn layout and every other block as its schematic with
 estimated wire loads. Worst is over tt_1v20_27, ss_1v08_m40 and ff_1v32_85, with 8 fixed-seed mismatch samples a
 corner where the row has samples. That run ended SIGNOFF OPEN: everything that failed is on the open-items list,
-which holds the TIA op-amp's DC gain row, recorded as out of reach after four attempts, the PSRR row with mismatch,
-and three stretch rows. The three planted faults (integrator polarity, one Rf unit shorted, the restart branch
-dropped) were caught. In the same CI run, `signoff run signoff/tia_opamp.toml` ended SIGNOFF PASS, with DRC, LVS,
-the cell's own row and the planted layout fault caught. The drawn TIA op-amp measures 336.9 by 301.7 um (101,650
-um2 by signoff's count). `doc/datasheet.md` was generated from that run and gives every row with its conditions.
+which holds the TIA op-amp's DC gain row, recorded as out of reach after four attempts, and three stretch rows. The
+three planted faults (integrator polarity, one Rf unit shorted, the restart branch dropped) were caught. In the same
+CI run, `signoff run signoff/tia_opamp.toml` ended SIGNOFF PASS, with DRC, LVS, the cell's own row and the planted
+layout fault caught. The drawn TIA op-amp measures 347.1 by 313.9 um (108,950 um2 by signoff's count).
+`doc/datasheet.md` was generated from that run and gives every row with its conditions.
 
 | Row | Limit | Worst | At |
 |---|---|---|---|
 | Channel transimpedance, typical | 78 to 82 dBOhm | 79.98 dBOhm | tt_1v20_27 |
 | Channel and AC transimpedance, every corner | 78 to 82 dBOhm | 79.17 dBOhm (up to 80.71) | ff_1v32_85 |
-| Residual output offset | at most 5 mV | 1.40 mV | ss_1v08_m40, sample 1 |
-| Cancellation time | at most 50 us | 11.9 us | ss_1v08_m40 |
-| Hold drift over 200 us at 85 C | at most 1 mV | 0.32 mV | ff_1v32_85 |
+| Residual output offset | at most 5 mV | 2.07 mV | ss_1v08_m40, sample 4 |
+| Cancellation time | at most 50 us | 12.0 us | ss_1v08_m40 |
+| Hold drift over 200 us at 85 C | at most 1 mV | 0.30 mV | ff_1v32_85 |
 | Input noise at 1 MHz, 2 pF source (.noise estimate) | at most 3.0 pA/rtHz | 2.53 pA/rtHz | ff_1v32_85 |
 | Noise budget: total, gm, TIA op-amp | 2.7, 1.9, 0.9 pA/rtHz | 2.53, 1.87, 0.87 | ff_1v32_85 |
 | Test flag, +-5 mV passes and +-25 mV fails | as stated | as stated in all 24 runs of each | every corner |
-| Supply current in hold, typical and every corner | at most 0.9 mA | 0.788 mA; 0.834 mA | tt_1v20_27; ff_1v32_85 |
-| Bandwidth (stretch) | 2.0 to 3.2 MHz | 1.50 MHz, unmet (up to 2.03) | ss_1v08_m40 |
-| Phase margin: TIA, TIA CM (every CMFB path broken) | at least 45 deg | 110.6, 65.2 deg | ss_1v08_m40, ff_1v32_85 |
-| Phase margin, TIA alone with Cf 2 pF (high bias) and 42 pF | at least 45 deg | 59.4, 51.5 deg | ff_1v32_85, ss_1v08_m40 |
-| Phase margin: integrator, integrator CM, gm CM | at least 45 deg | 87.0, 58.4, 71.7 deg | ff, ff, ss |
-| Phase margin, offset cancellation loop | at least 60 deg | 88.6 deg | ss_1v08_m40 |
-| Power-up settling, integrator wake after reset | at most 20 us, 4 us | 17.9 us, 0 us | ff_1v32_85 |
+| Supply current in hold, typical and every corner | at most 0.9 mA | 0.793 mA; 0.838 mA | tt_1v20_27; ff_1v32_85 |
+| Bandwidth (stretch) | 2.0 to 3.2 MHz | 1.67 MHz, unmet (up to 2.30) | ss_1v08_m40 |
+| Phase margin: TIA, TIA CM (every CMFB path broken) | at least 45 deg | 90.0, 47.2 deg | ss_1v08_m40, ff_1v32_85 |
+| Phase margin, TIA alone with Cf 2 pF (high bias) and 42 pF (narrow section on) | at least 45 deg | 52.7, 50.1 deg | ff_1v32_85, ss_1v08_m40 |
+| Phase margin: integrator, integrator CM, gm CM | at least 45 deg | 87.0, 58.4, 72.0 deg | ff, ff, ss |
+| Phase margin, offset cancellation loop | at least 60 deg | 88.8 deg | ss_1v08_m40 |
+| Power-up settling, integrator wake after reset | at most 20 us, 4 us | 15.7 us, 0 us | tt_1v20_27 |
 | Headroom, smallest Vds - Vdsat | at least 50 mV | 59.7 mV | ff_1v32_85 |
 | TIA op-amp gain at DC in the circuit | at least 60 dB | 53.4 dB, unmet | ss_1v08_m40 |
-| TIA loop gain at 100 kHz | at least 30 dB | 30.7 dB | ss_1v08_m40 |
-| Output swing at 1 dB compression, 100 kHz | at least 0.4 V peak | 0.93 V | ss_1v08_m40 |
-| Supply rejection, differential, no mismatch | at least 60 dB | 84.7 dB | ss_1v08_m40 |
-| Supply rejection, differential, each mismatch sample | at least 40 dB | 38.5 dB, unmet in 2 of 24 | ss_1v08_m40, sample 3 |
-| Output common mode over supply ripple | at most 0 dB | -4.5 dB | ff_1v32_85 |
+| TIA loop gain at 100 kHz | at least 30 dB | 32.4 dB | ss_1v08_m40 |
+| Output swing at 1 dB compression, 100 kHz | at least 0.4 V peak | 0.78 V | ss_1v08_m40 |
+| Supply rejection, differential, no mismatch | at least 60 dB | 94.3 dB | ff_1v32_85 |
+| Supply rejection, differential, each mismatch sample | at least 40 dB | 45.1 dB | ss_1v08_m40, sample 6 |
+| Output common mode over supply ripple | at most 0 dB | -4.2 dB | ff_1v32_85 |
 | Model against the transistor core, Zt at 100 kHz | at most 0.5 dB | 0.0008 dB | ss_1v08_m40 |
-| Out-of-band IIP3 on the model (stretch) | at least 9 dBm | not measured (IM3 slope off 3) | tt_1v20_27 |
-| Out-of-band IIP3 on transistors (stretch) | at least 9 dBm | -6.6 dBm, unmet (up to -5.5) | ff_1v32_85 |
+| Out-of-band IIP3 on the model (stretch) | at least 9 dBm | not measured (IM3 slope off 3) at two corners; 12.45 dBm | tt_1v20_27, ff_1v32_85; ss_1v08_m40 |
+| Out-of-band IIP3 on transistors (stretch) | at least 9 dBm | -4.4 dBm, unmet (up to -3.2) | ff_1v32_85 |
 | Sequencer testbench (model and RTL in d_cosim), failed checks | 0 | 0 of 208 | one run |
 | Sequencer reset test in Icarus, unknown outputs (RTL and gates) | 0 | 0 | one run |
 | Sequencer flow: routing violations, setup and hold slack | 0, at least 0 ns | 0, 397.9 ns, 0.064 ns | slow and fast Liberty |
 | Sequencer outputs not driven from a flop in the routed netlist | 0 | 0 | one run |
 
 The TIA op-amp's DC gain row is unmet after four recorded attempts, each written up in `doc/attempts/` and named by
-the row's `out_of_reach`, and it stays open. The loop-gain row, open before, is met with the class-AB output stage.
-The design notes give the causes of the unmet rows.
+the row's `out_of_reach`, and it stays open. The design notes give the causes of the unmet rows.
 
-Timings on this machine's 8 cores: `.ci/run` in a clean clone took 24.4 min in all, of which the spec rows of
-`signoff/keihold.toml` took 20.9 min and its three planted faults 2.9 min. In that clone afterwards,
+Timings on this machine's 8 cores: `.ci/run` in a clean clone took 18.5 min in all, of which the spec rows of
+`signoff/keihold.toml` took 15.1 min and its three planted faults 2.9 min. In that clone afterwards,
 `make datasheet`, `make model CORNER=ff_1v32_85` and `make layout` each ran and succeeded. `make corners` took
-13.3 min with 8 runs at once at commit 2e92426, whose circuit and testbenches are those of the CI run except the
-held iip3_tran and psrr decks' node shunts, which changed no psrr figure beyond its fifth digit (every row met at the six crossing corners but the TIA loop gain
-at ss_1v08_85, 27.4 dB, the DC gain and the stretch bandwidth; see Crossing corners). `make mismatch` was last run at
-commit a3cbd89, on the earlier class-A TIA op-amp, and has not been rerun on this one.
+10.7 min with 8 runs at once on the circuit and testbenches of commit b4a93bb, with only documents changed beside
+them (every row met at the six crossing corners but the TIA loop gain at ss_1v08_85, 28.8 dB, and the DC gain; see
+Crossing corners). `make mismatch` was last run at commit a3cbd89, on the earlier class-A TIA op-amp.
 
 ## Files
 
