@@ -287,14 +287,13 @@ Extracted op-amp slowed every transient tenfold
    the extracted op-amp, finishes in 64 s.
 
 Mismatch sweep on the final circuit
-   ``make mismatch`` at commit a3cbd89 (extracted TIA op-amp, 64 samples at tt_1v20_27 and 32 at ss_1v08_m40 and
-   ff_1v32_85) met every residual and flag decision; the table is in the mismatch sweep document. No sample showed
-   the TIA op-amp's cross-coupled first-stage pair latching: every residual lies within 3.13 mV and every forced
-   offset gave its flag. Most samples lie within 1.5 mV, but samples 3 and 11 stand at +2.9 to +3.1 mV and +2.0 to
-   +2.1 mV at all three corners, so they come from those two draws rather than from a corner. The loop cannot
-   cancel the integrator's own input offset, which is the likely source; that was not confirmed by a run of the
-   integrator alone. The histogram was drawn by the sweep script's own plotting function from that run's folders,
-   after the first call stopped at a missing matplotlib; the script now imports it before simulating.
+   ``make mismatch`` at commit 82b079e (extracted class-AB TIA op-amp, 64 samples at tt_1v20_27 and 32 at ss_1v08_m40
+   and ff_1v32_85, 66.9 min on 8 cores) met every residual and flag decision; the table is in the mismatch sweep
+   document. No sample showed the TIA op-amp's cross-coupled first-stage pair latching: every residual lies within
+   2.08 mV (sigma 0.65 to 0.71 mV, worst -2.07 mV at ss_1v08_m40) and every forced offset gave its flag. On the
+   earlier class-A op-amp (commit a3cbd89) the worst was +3.0 mV, from samples 3 and 11 at all three corners, whose
+   likely source, the integrator's own input offset that the loop cannot cancel, was not confirmed by a run of the
+   integrator alone.
 
 Attempt records given as words
    The first ``out_of_reach`` lists of the two TIA gain rows held sentences. The ``signoff run`` of ``.ci/run`` at

@@ -112,7 +112,8 @@ Timings on this machine's 8 cores: `.ci/run` in a clean clone took 18.5 min in a
 `make datasheet`, `make model CORNER=ff_1v32_85` and `make layout` each ran and succeeded. `make corners` took
 10.7 min with 8 runs at once on the circuit and testbenches of commit b4a93bb, with only documents changed beside
 them (every row met at the six crossing corners but the TIA loop gain at ss_1v08_85, 28.8 dB, and the DC gain; see
-Crossing corners). `make mismatch` was last run at commit a3cbd89, on the earlier class-A TIA op-amp.
+Crossing corners). `make mismatch` took 66.9 min at commit 82b079e, on this circuit, and met every residual and
+flag decision in 128 samples (worst residual 2.07 mV).
 
 ## Files
 
