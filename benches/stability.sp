@@ -62,9 +62,10 @@ ckint xcm.xint.ncm 0 1e-18
 ckgm xcm.xgm.ncm 0 1e-18
 
 * TIA IN THE BANDWIDTH MODES
-* The op-amp alone, with its own bias cell, the core's Rf, and Cf of 2 pF (widest mode, high bias, the narrow
-* modes' Miller section off) or 42 pF (narrowest mode, normal bias, section on), each with the 2 pF source alone and with 500 Ohm per side. Cf is ideal here, and the gm cell's output is
-* left off, since the bandwidth array is not built yet. The break sits at the op-amp's outputs, as for the core.
+* The op-amp alone, with its own bias cell, the core's Rf, and Cf of 2 pF (widest mode, high bias, the narrow modes'
+* Miller section off) or 42 pF (narrowest mode, normal bias, section on), each with the 2 pF source alone and with
+* 500 Ohm per side. Cf is ideal here, and the gm cell's output is left off, since the bandwidth array is not built
+* yet. The break sits at the op-amp's outputs, as for the core.
 .subckt tia_mode inp inn outp outn hb nc vdd params: cf=2p rs=500
 iref vdd ibias 10u
 xbias ibias vcm ib vdd vdd vdd vdd 0 bias

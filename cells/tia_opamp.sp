@@ -23,8 +23,8 @@ XCBP x1p x1cm cap_cmim w=10u l=10u
 XCBN x1n x1cm cap_cmim w=10u l=10u
 * 5 pF from the sense node to a replica of its own level holds the self-biased loads' gates still above about
 * 40 kHz, so the common-mode swing that x1 needs against supply ripple does not pass through the loads' gm, whose
-* mismatch turned it differential. The replica, 4 uA into a diode at the loads' density, starts with the supply, so
-* the slow sense node starts near its level.
+* mismatch turned it differential. The replica, 4 uA into a 1.2/2 um diode, sits within 4 mV of x1cm at the three
+* corners and starts with the supply, so the slow sense node starts near its level.
 XCXP x1cm lrep cap_cmim w=40u l=40u
 XCXN x1cm lrep cap_cmim w=40u l=40u
 XMRP lrep ib vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u

@@ -51,7 +51,7 @@ layout and the other blocks as schematics.
   switch, 10/0.13 um and 240 to 340 Ohm, sits at the output, whose common mode is VCM (0.3 V at ss_1v08_m40), because
   at x1, near mid-supply, an NMOS switch would barely turn on. Off, a small switch ties the section's plates
   together, so it neither holds charge nor loads x1. ``keihold_core`` ties nc low, the setting of the default mode.
-  The switch's resistance is from a DC operating point of the device alone at each corner's VCM.
+  The switch's resistance is from an ngspice operating point of the device alone at each corner's VCM, at no commit.
 - hb doubles the tail and adds self-biased load for the extra 100 uA a side. The op-amp's own unity-gain frequency
   with its load is 61 MHz normal and 129 MHz high at tt_1v20_27 (normal with the narrow modes' section on; ``signoff
   sim`` of the stability testbench at commit 5229fc1, extracted).

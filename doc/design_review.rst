@@ -237,7 +237,7 @@ reviewers'. "Pending" means the covering test is listed in
        noise that their rows have no room for, so the op-amp was made more linear through its gain at 10 MHz: the
        1.5 pF of Miller capacitance that only the narrow modes need is switched in by an nc input, and the default
        mode keeps 3.1 pF. The figure rose from -6.0 to -3.7 dBm at tt_1v20_27 (-3.2 to -4.4 dBm over the three
-       corners). The design notes give the figures.
+       corners, ``signoff run --only spec`` at commit 5229fc1, extracted op-amp). The design notes give the figures.
      - ``oob_iip3_transistor`` stretch row of the project at the three corners, listed unmet in
        ``signoff/pending``. Tests with a known cubic, gain referral and slope checks in ``tests/test_iip3_tran.py``.
    * - D31, D41
@@ -249,7 +249,7 @@ reviewers'. "Pending" means the covering test is listed in
        row. The shift's corner, first near 19 kHz, is now near 40 kHz, because its slower bias held the power-up
        past 20 us once the first stage's sense node was held still.
      - ``tia_loop_gain`` row, met at 32.4 to 33.6 dB. ``tia_gain_dc`` row, 53.4 to 54.4 dB, stands unmet with four
-       attempt records.
+       attempt records (``signoff run --only spec`` at commit 5229fc1, extracted op-amp).
    * - D32, D41
      - medium, high
      - The TIA output devices took their gate from the Vgs of 3 um first-stage loads, so their current followed the
@@ -260,8 +260,9 @@ reviewers'. "Pending" means the covering test is listed in
        again. The stability testbench breaks that loop at na, the error pair's output, from which every CMFB path
        starts. The channel testbench prints the supply current of each block beside idd_hold_ma, read from 0 V
        probes on each block's supply in ``keihold_core``, and fails unless they add up to the total.
-     - ``hold_current_all_corners`` row of the project (0.74 to 0.84 mA) and ``stability_tia_cm`` (47.2 deg at
-       worst, ff_1v32_85), at the three corners. Tests of the block currents in ``tests/test_measure.py``.
+     - ``hold_current_all_corners`` row of the project (0.74 to 0.84 mA) and ``stability_tia_cm`` (47.2 deg at worst,
+       ff_1v32_85), at the three corners (``signoff run --only spec`` at commit 5229fc1, extracted op-amp). Tests of
+       the block currents in ``tests/test_measure.py``.
    * - D34, D42
      - medium
      - The TIA op-amp's MIM and rppd rows were not mirrored, the shifted PMOS gates of a class-AB stage follow x1,
