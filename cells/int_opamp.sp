@@ -1,14 +1,19 @@
 .subckt int_opamp inp inn outp outn vcm ib en rst vdd vss
 
-* CONTROL BUFFERS
+* CONTROL
+* tie = !en | rst: the inputs and outputs are held at vcm in hold and through the preset
 xmeb1n enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 xmeb1p enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
 xmed1n end enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 xmed1p end enb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
 xmrb1n rstb rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 xmrb1p rstb rst vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
-xmrd1n rstd rstb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-xmrd1p rstd rstb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+xmtnd1 tie end tnd vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+xmtnd2 tnd rstb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+xmtpu1 tie end vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+xmtpu2 tie rstb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+xmtbn tieb tie vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+xmtbp tieb tie vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u
 
 * BIAS
 * The 10 uA sink passes a switch into the reference diode. Powered down, the switch opens, so the sink draws
@@ -63,17 +68,20 @@ xmd ncm ncm vss vss sg13_lv_nmos w=8u l=4u ng=1 as=2.32p ad=2.32p ps=16.58u pd=1
 xmdr cr cr vss vss sg13_lv_nmos w=8u l=4u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
 
 * POWER-DOWN
-* Powered down, the footers turn the output devices off, the CMFB mirror is pulled low and both outputs are tied to
-* vcm, so the open sample switches see only a few tens of mV. The first stage is left floating. Pulled low, it
-* kicked both outputs down through the Miller capacitors, and the ties then pulled vcm down by about 190 mV.
+* Powered down, the footers turn the output devices off and the CMFB mirror is pulled low.
 xmoffc ncm enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xmtiep outp enb vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xmtien outn enb vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
-* RESET
-* shorts C_int, each output to the opposite input as the feedback capacitors are connected
-xmrstp outp rstd inn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xmrstn outn rstd inp vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+* TIES
+* The inputs are the summing nodes, the plates of C_H away from the held gates. Tied to vcm, they reference the
+* held correction to vcm, and the tie's noise reaches the gm gates through C_H: about 300 Ohm of transmission gate
+* at ss_1v08_m40 keeps it near 0.3 pA/rtHz at the input. The output ties keep the open sample switches within a few
+* tens of mV and hold the powered op-amp near vcm through the preset, against its 40 uA of output current.
+xmtiipn inp tie vcm vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.16p ad=0.87p ps=12.9u pd=8.58u
+xmtiipp inp tieb vcm vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.16p ad=0.87p ps=12.9u pd=8.58u
+xmtiinn inn tie vcm vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.16p ad=0.87p ps=12.9u pd=8.58u
+xmtiinp inn tieb vcm vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.16p ad=0.87p ps=12.9u pd=8.58u
+xmtiop outp tie vcm vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xmtion outn tie vcm vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 
 * WIRE LOAD
 Cw_x1p x1p vss 10f
@@ -83,6 +91,8 @@ Cw_outn outn vss 20f
 Cw_tail tail vss 10f
 Cw_pb pb vss 20f
 Cw_ncm ncm vss 5f
+Cw_tie tie vss 5f
+Cw_tieb tieb vss 5f
 Cw_fp fp vss 5f
 Cw_fn fn vss 5f
 

@@ -41,22 +41,21 @@ Cw_outp outp vss 80f
 Cw_outn outn vss 80f
 
 * INTEGRATOR
-* R_int 350 kOhm per side (five 70 kOhm units) with C_int 10 pF: tau_int = 3.5 us
-xrip1 outp rip1 vss rppd w=0.5u l=134.6u b=0
-xrip2 rip1 rip2 vss rppd w=0.5u l=134.6u b=0
-xrip3 rip2 rip3 vss rppd w=0.5u l=134.6u b=0
-xrip4 rip3 rip4 vss rppd w=0.5u l=134.6u b=0
-xrip5 rip4 sumn vss rppd w=0.5u l=134.6u b=0
-xrin1 outn rin1 vss rppd w=0.5u l=134.6u b=0
-xrin2 rin1 rin2 vss rppd w=0.5u l=134.6u b=0
-xrin3 rin2 rin3 vss rppd w=0.5u l=134.6u b=0
-xrin4 rin3 rin4 vss rppd w=0.5u l=134.6u b=0
-xrin5 rin4 sump vss rppd w=0.5u l=134.6u b=0
+* C_H is the integrating capacitor, so the correction it holds is the integrator's state and a restart resumes from
+* it. In hold the sample switch opens and the op-amp ties the summing plates to vcm, which also takes the
+* integrator's offset out of the held correction, leaving (1 - 2*Rf*Gm) of it at the output.
+* R_int 175 kOhm per side (five 35 kOhm units) with C_H 20 pF: tau_int = 3.5 us
+xrip1 outp rip1 vss rppd w=0.5u l=67.3u b=0
+xrip2 rip1 rip2 vss rppd w=0.5u l=67.3u b=0
+xrip3 rip2 rip3 vss rppd w=0.5u l=67.3u b=0
+xrip4 rip3 rip4 vss rppd w=0.5u l=67.3u b=0
+xrip5 rip4 sumn vss rppd w=0.5u l=67.3u b=0
+xrin1 outn rin1 vss rppd w=0.5u l=67.3u b=0
+xrin2 rin1 rin2 vss rppd w=0.5u l=67.3u b=0
+xrin3 rin2 rin3 vss rppd w=0.5u l=67.3u b=0
+xrin4 rin3 rin4 vss rppd w=0.5u l=67.3u b=0
+xrin5 rin4 sump vss rppd w=0.5u l=67.3u b=0
 xint sump sumn iop ion vcm ib_int int_en int_rst vdd_int vss int_opamp
-xcip1 sumn intp cap_cmim w=57.7u l=57.7u
-xcip2 sumn intp cap_cmim w=57.7u l=57.7u
-xcin1 sump intn cap_cmim w=57.7u l=57.7u
-xcin2 sump intn cap_cmim w=57.7u l=57.7u
 Cw_sump sump vss 30f
 Cw_sumn sumn vss 30f
 Cw_intp intp vss 50f
@@ -64,16 +63,16 @@ Cw_intn intn vss 50f
 
 * SAMPLE AND HOLD
 xsw intp intn hp hn loop vdd_sw vss sample_switch
-* C_H: 20 pF per side at the gm gates, four plates each. The wider gm pair leaks about twice the current of the
-* first one at 85 C, and the larger C_H keeps the hold drift where it was.
-xchp1 hp vss cap_cmim w=57.7u l=57.7u
-xchp2 hp vss cap_cmim w=57.7u l=57.7u
-xchp3 hp vss cap_cmim w=57.7u l=57.7u
-xchp4 hp vss cap_cmim w=57.7u l=57.7u
-xchn1 hn vss cap_cmim w=57.7u l=57.7u
-xchn2 hn vss cap_cmim w=57.7u l=57.7u
-xchn3 hn vss cap_cmim w=57.7u l=57.7u
-xchn4 hn vss cap_cmim w=57.7u l=57.7u
+* C_H: 20 pF per side, four plates each, bottom plates on the summing nodes. The gm pair's gate leakage at 85 C
+* sets its size through the hold drift.
+xchp1 sumn hp cap_cmim w=57.7u l=57.7u
+xchp2 sumn hp cap_cmim w=57.7u l=57.7u
+xchp3 sumn hp cap_cmim w=57.7u l=57.7u
+xchp4 sumn hp cap_cmim w=57.7u l=57.7u
+xchn1 sump hn cap_cmim w=57.7u l=57.7u
+xchn2 sump hn cap_cmim w=57.7u l=57.7u
+xchn3 sump hn cap_cmim w=57.7u l=57.7u
+xchn4 sump hn cap_cmim w=57.7u l=57.7u
 Cw_hp hp vss 50f
 Cw_hn hn vss 50f
 
