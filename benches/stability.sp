@@ -22,16 +22,15 @@ rload outp outn 20k
 * DIFFERENTIAL LOOPS
 * TIA and integrator loops, by Tian's double injection in differential form. Each break sits between an op-amp's
 * output pins (tiap, tian, iop, ion of keihold_core) and its network, so the op-amp sees its true load. Seen from
-* the TIA break, the offset-cancellation path closes a positive loop back through Rf, so 1 F on hp and hn kills it in
-* AC. It is measured on its own below.
+* the TIA break, the offset-cancellation path closes a positive loop back through Rf, so 1 F on the first node of
+* R_int kills it in AC, and it is measured on its own below. The integrator's own loop closes through C_H and stays.
 * Every loop but the offset cancellation runs with the integrator on and the switch closed, the state that one
-* operating point defines. In hold, R_int ends on a floating node instead of a virtual ground, a change of 350 kOhm
-* against Rf's 5 kOhm.
+* operating point defines.
 xsl_dm dm_inp dm_inn dm_outp dm_outn dm_ibias vdd source_load
 xdm dm_inp dm_inn dm_outp dm_outn dm_tiap dm_tian dm_intp dm_intn dm_iop dm_ion dm_ibias vdd 0 vdd 0 0 dm_hi dm_lo
 + dm_hp dm_hn vdd 0 keihold_core
-ckhp dm_hp 0 1
-ckhn dm_hn 0 1
+ckrp xdm.rip1 0 1
+ckrn xdm.rin1 0 1
 vbtp dm_outp dm_tiap dc 0 ac 0
 vbtn dm_outn dm_tian dc 0 ac 0 180
 ibtp 0 dm_outp dc 0 ac 0
@@ -101,20 +100,12 @@ xmode_narrow md_np md_nn md_nop md_non 0 vdd vdd tia_mode cf=42p rs=1e12
 xmode_narrow_rs md_nrp md_nrn md_nrop md_nron 0 vdd vdd tia_mode cf=42p rs=500
 
 * OFFSET-CANCELLATION LOOP
-* Real core with the sample switch open and the integrator on. The bench drives hp and hn, and T = -v(int) / v(h).
-* A 1 GH inductor from each integrator output to its hold node closes the loop at DC only, so the single operating
-* point is the loop-closed one. Driving hp and hn from sources instead would leave the open integrator to amplify
-* the solver's tolerance by its full gain. The open switch drops the switch and C_H load from the integrator output,
-* about 20 kOhm into 10 pF per side, a pole far above the 45 kHz crossover.
+* Real core in LOOP, driven at the 0 V sources between the TIA's outputs and R_int, and T = -v(out) / v(R_int). R_int
+* is 175 kOhm against the TIA's closed-loop output resistance of a few Ohm, so voltage injection alone is exact. The
+* loop passes through the integrator with its own loop closed through C_H.
 xsl_dc dc_inp dc_inn dc_outp dc_outn dc_ibias vdd source_load
-xdc dc_inp dc_inn dc_outp dc_outn dc_outp dc_outn dc_intp dc_intn dc_intp dc_intn dc_ibias vdd 0 0 0 0 dc_hi dc_lo
+xdc dc_inp dc_inn dc_outp dc_outn dc_outp dc_outn dc_intp dc_intn dc_intp dc_intn dc_ibias vdd 0 vdd 0 0 dc_hi dc_lo
 + dc_hp dc_hn vdd 0 keihold_core
-ldcp dc_intp dc_hp 1g
-ldcn dc_intn dc_hn 1g
-cdcp dc_injp dc_hp 1
-cdcn dc_injn dc_hn 1
-vdcp dc_injp 0 dc 0 ac 0
-vdcn dc_injn 0 dc 0 ac 0 180
 
 * 1 TOhm on every node, as in the held testbenches: the operating points of the five circuits are solved as one,
 * and at tt_1v20_27 gmin and source stepping failed on them, so ngspice's transient fallback left the broken and
@@ -123,7 +114,7 @@ vdcn dc_injn 0 dc 0 ac 0 180
 
 .control
 * OPERATING POINT
-* The open core and the inductor-closed core must sit where the real loop-closed core sits, within 1 mV.
+* The broken cores must sit where the joined loop-closed core sits, within 1 mV.
 op
 let dcoc_int_cm_v = (v(dc_intp) + v(dc_intn)) / 2
 let dcoc_int_dm_mv = 1000 * (v(dc_intp) - v(dc_intn))
@@ -187,11 +178,12 @@ alter @igcp[acmag] = 0
 alter @igcn[acmag] = 0
 
 * OFFSET CANCELLATION
-alter @vdcp[acmag] = 1
-alter @vdcn[acmag] = 1
+alter @v.xdc.vrintp[acmag] = 1
+alter @v.xdc.vrintn[acmag] = 1
+alter @v.xdc.vrintn[acphase] = 180
 ac dec 40 10 1g
-alter @vdcp[acmag] = 0
-alter @vdcn[acmag] = 0
+alter @v.xdc.vrintp[acmag] = 0
+alter @v.xdc.vrintn[acmag] = 0
 
 * TIA IN THE BANDWIDTH MODES, VOLTAGE THEN CURRENT
 * The four mode circuits share nothing but vdd, so each injection drives all four at once.
@@ -225,7 +217,7 @@ let t_int = (tv * ti - 1) / (tv + ti + 2)
 let t_tia_cm = (ac6.v(cm_outp) + ac6.v(cm_outn)) / (ac5.v(cm_outp) + ac5.v(cm_outn)) - 1
 let t_int_cm = (ac8.v(cm_intp) + ac8.v(cm_intn)) / (ac7.v(cm_intp) + ac7.v(cm_intn)) - 1
 let t_gm_cm = (ac10.v(cm_inp) + ac10.v(cm_inn)) / (ac9.v(cm_inp) + ac9.v(cm_inn)) - 1
-let t_dcoc = -(ac11.v(dc_intp) - ac11.v(dc_intn)) / (ac11.v(dc_hp) - ac11.v(dc_hn))
+let t_dcoc = -(ac11.v(dc_outp) - ac11.v(dc_outn)) / (ac11.v(xdc.rip0) - ac11.v(xdc.rin0))
 let vnet = (ac12.v(md_wop) - ac12.v(md_won)) / 2
 let ipin = (ac13.i(v.xmode_wide.vbtn) - ac13.i(v.xmode_wide.vbtp)) / 2
 let tv = (1 - vnet) / vnet
@@ -255,8 +247,7 @@ let a_narrow_rs = t_narrow_rs * (ac12.v(md_nrop) - ac12.v(md_nron)) / (ac12.v(md
 * The TIA op-amp's gain with its real load is its return ratio over the network's transfer from its output to
 * its inputs, A = T * v(net) / v(in). The voltage at the op-amp's own pins under injection would read about 10 dB
 * high, because the injection also drives the op-amp's output resistance. Its non-inverting input is the core's
-* inn. The integrator's gain is read in the offset-cancellation core, where the switch is open and nothing is
-* injected at its outputs. The 1 F on hp and hn of the differential core would load it through the closed switch.
+* inn. The integrator's gain is read in the offset-cancellation core, where nothing is injected at its outputs.
 * 10 Hz stands for DC.
 let a_tia = t_tia * (ac1.v(dm_outp) - ac1.v(dm_outn)) / (ac1.v(dm_inn) - ac1.v(dm_inp))
 let a_int = (ac11.v(dc_intp) - ac11.v(dc_intn)) / (ac11.v(xdc.sump) - ac11.v(xdc.sumn))
@@ -358,7 +349,7 @@ if kill_low < 0.05
   let pm_gm_cm_deg = 0
 end
 if dcoc_error > 1e-3
-  echo "inductor-closed core differs from the loop-closed core by $&dcoc_error V"
+  echo "offset-cancellation core differs from the joined core by $&dcoc_error V"
   let pm_dcoc_deg = 0
 end
 print pm_tia_deg ugf_tia_mhz pm_tia_cm_deg ugf_tia_cm_mhz pm_int_deg ugf_int_mhz

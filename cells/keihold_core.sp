@@ -44,13 +44,16 @@ Cw_outn outn vss 80f
 * C_H is the integrating capacitor, so the correction it holds is the integrator's state and a restart resumes from
 * it. In hold the sample switch opens and the op-amp ties the summing plates to vcm, which also takes the
 * integrator's offset out of the held correction, leaving (1 - 2*Rf*Gm) of it at the output.
-* R_int 175 kOhm per side (five 35 kOhm units) with C_H 20 pF: tau_int = 3.5 us
-xrip1 outp rip1 vss rppd w=0.5u l=67.3u b=0
+* R_int 175 kOhm per side (five 35 kOhm units) with C_H 20 pF: tau_int = 3.5 us. The 0 V sources at its input are
+* where the stability testbench injects into the offset-cancellation loop.
+vrintp outp rip0 0
+vrintn outn rin0 0
+xrip1 rip0 rip1 vss rppd w=0.5u l=67.3u b=0
 xrip2 rip1 rip2 vss rppd w=0.5u l=67.3u b=0
 xrip3 rip2 rip3 vss rppd w=0.5u l=67.3u b=0
 xrip4 rip3 rip4 vss rppd w=0.5u l=67.3u b=0
 xrip5 rip4 sumn vss rppd w=0.5u l=67.3u b=0
-xrin1 outn rin1 vss rppd w=0.5u l=67.3u b=0
+xrin1 rin0 rin1 vss rppd w=0.5u l=67.3u b=0
 xrin2 rin1 rin2 vss rppd w=0.5u l=67.3u b=0
 xrin3 rin2 rin3 vss rppd w=0.5u l=67.3u b=0
 xrin4 rin3 rin4 vss rppd w=0.5u l=67.3u b=0
