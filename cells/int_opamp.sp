@@ -25,7 +25,8 @@ xmbup pb end vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u p
 * INPUT STAGE
 * tail 20 uA
 xmt tail pb vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=4.35p ad=4.35p ps=28.7u pd=28.7u
-* Input pair: its offset is the residual offset, so 80 um2 each for sigma(Vos) near 0.5 mV. Weak inversion.
+* Input pair, weak inversion. The op-amp's offset (about 0.75 mV sigma, 77% of it from the loads) reaches the held
+* output only as (1 - 2*Rf*Gm) of it, because the summing plates of C_H return to vcm in hold.
 xm1 x1p inp tail tail sg13_lv_pmos w=40u l=2u ng=4 as=8.7p ad=8.7p ps=61.7u pd=61.7u
 xm2 x1n inn tail tail sg13_lv_pmos w=40u l=2u ng=4 as=8.7p ad=8.7p ps=61.7u pd=61.7u
 * Loads, set by the CMFB. W/L = 4 keeps Vdsat near 0.18 V at ff_1v32_85, where x1p sits only 0.24 V up.
