@@ -110,6 +110,24 @@ fF of each other: x1cm 67.0 each, cms 3.4 against 4.3, vcm 1.2 against 0.2, pcm 
 19.5 against 20.5. The cell measures 347.1 by 313.9 um, 108,950 um2; the replica, its 5 pF and the narrow modes'
 switches added 7,300 um2.
 
+Offset loop and restart
+-----------------------
+
+The integrator integrates on the hold capacitors. C_H (20 pF a side) sits between the integrator's summing node and
+the gm gate, and R_int is 175 kOhm a side, so tau_int stays 3.5 us. The sample switch joins the integrator's output
+to the held node in LOOP. In hold and through the WAKE preset the integrator op-amp ties its inputs and outputs to
+vcm, so the correction is the charge on C_H, and WAKE leaves it alone. A restart therefore resumes from the held
+correction, and a changed offset is cancelled from there.
+
+Returning the summing plates to vcm at the end of a run also moves the held voltage by the integrator's own offset,
+so the held output keeps (1 - 2*Rf*Gm) of that offset, about 8%, instead of all of it. The channel testbench at
+tt_1v20_27 (``signoff sim`` at commit 2115fb2, schematic cells, extracted TIA op-amp) gave a residual of 0.047 mV
+and 0.063 mV sigma over its 8 samples, where the previous integrator gave 0.65 to 0.71 mV (``make mismatch`` at
+commit 82b079e). The integrator's loads were
+therefore left at 16/4 um, which keeps their ff headroom as it was. The tie is a transmission gate of about 300 Ohm,
+because its thermal noise reaches the gm gates through C_H. The noise testbench's remainder term rose to 0.29
+pA/rtHz and the total at tt_1v20_27 reads 2.31 pA/rtHz (same commit).
+
 Verilog-A model
 ---------------
 
@@ -285,6 +303,19 @@ Extracted op-amp slowed every transient tenfold
    tt_1v20_27 agree with SPARSE's to five digits (``signoff sim`` of each, at commit a95e85b). The noise testbench
    selects SPARSE again, because KLU breaks ``.noise``. The stability testbench at ss_1v08_85, which had hung with
    the extracted op-amp, finishes in 64 s.
+
+Unchanged restart stepped the output as the loop closed
+   After the change above, a second start with the offset unchanged (the channel testbench with a second start at
+   70 us, in a scratch copy at commit 2115fb2, tt_1v20_27) kept the output within 0.4 mV through WAKE, but moved it
+   by 13 mV for about 0.2 us as LOOP began. The integrator op-amp's output sits at vcm through the preset, and when
+   the switch closes its low output resistance pulls hp most of the way towards it within a few ns, before the op-amp
+   answers through C_H (v(hp, hn) fell from 108.7 to 38.5 mV and recovered within 60 ns). The charge on the summing
+   node is kept, so the held correction returns exactly, but the gm passes the dip to the output. A larger
+   capacitance on hp does not help, because the switch's resistance with it is a pole inside the integrator's loop,
+   which must stay far above its 8 MHz crossover. The candidates are to leave the op-amp's output stage off and its
+   output untied through WAKE with the switch closed, so that the output node charges to hp while the summing plates
+   are still tied (about 2% of v(hp, hn) shared), or to isolate the gm gates for the first cycle of LOOP. Neither
+   was built yet, and the restart excursion row stands in ``signoff/pending`` with its figure.
 
 Mismatch sweep on the final circuit
    ``make mismatch`` at commit 82b079e (extracted class-AB TIA op-amp, 64 samples at tt_1v20_27 and 32 at ss_1v08_m40
