@@ -31,11 +31,13 @@ SLOPE_RANGE = (2.7, 3.3)
 
 
 # DECKS
-# Two tones and the channel's 10 mV offset through 500 Ohm and 2 pF per side, with its 1 pF and 20 kOhm load. Both
-# the model's testbench and the transistors' fill it in.
+# Two tones and an offset through 500 Ohm and 2 pF per side, with the channel's 1 pF and 20 kOhm load. Both the
+# model's testbench and the transistors' fill it in. The transistors cancel the channel's 10 mV offset and hold the
+# correction. The model is held with its integrator off, and a DC operating point keeps no charge on its hold
+# capacitors, so it takes no offset and its output sits near zero as the transistors' does.
 SOURCE_LOAD = """vtone1 srcp mid1 dc 0 sin(0 {amplitude:.9g} {f1:g})
 vtone2 mid1 mid2 dc 0 sin(0 {amplitude:.9g} {f2:g})
-voffset mid2 srcn dc 10m ac 1
+voffset mid2 srcn dc {offset} ac 1
 rsrcp srcp inp 500
 rsrcn srcn inn 500
 cinp inp 0 2p
@@ -52,7 +54,9 @@ DECK = """iip3 on the model
 vdd vdd 0 {{vdd}}
 iref vdd ibias 10u
 {source}vloop loop 0 0
-n1 inp inn outp outn ibias loop vdd 0 keihold_fit
+vint_en int_en 0 0
+vint_rst int_rst 0 0
+n1 inp inn outp outn ibias loop int_en int_rst vdd 0 keihold_fit
 {card}
 
 .control
@@ -124,7 +128,7 @@ def slope(tone_dbm, im3_dbm):
 
 def level(folder, header, card, tone):
     name = f"iip3_{abs(tone):g}dbm"
-    source = SOURCE_LOAD.format(amplitude=emf_peak(tone), f1=F1_HZ, f2=F2_HZ)
+    source = SOURCE_LOAD.format(amplitude=emf_peak(tone), f1=F1_HZ, f2=F2_HZ, offset=0)
     deck = DECK.format(header=header, card=card, source=source, fim=F_IM3_HZ, step=STEP_S,
                        stop=SETTLE_S + PERIOD_S, name=name)
     log = keihold_fit.run(folder, name, deck)

@@ -28,9 +28,9 @@ UNSETTLED_MV = 0.1         # largest differential drop across R_int left at the 
 HOLD_DROOP_MV = 1.0        # largest move of v(hp, hn) over the transient
 
 # DECKS
-# The source is the channel's, with 10 mV of input offset through 500 Ohm per side, as in the model's iip3
-# testbench. A closed loop cancels it first, and the hold capacitors start at the loop's voltages by .ic, so the gm
-# stage carries its 10 uA of correction as in use.
+# The source is the channel's, with 10 mV of input offset through 500 Ohm per side. A closed loop cancels it
+# first, and the hold capacitors start at the loop's voltages by .ic, so the gm stage carries its 10 uA of
+# correction as in use.
 CIRCUIT = """.include {header}
 .include {netlist}
 .include {root}/cells/keihold_core.sp
@@ -148,7 +148,7 @@ def intercept(results):
 
 # RUNS
 def circuit(header, netlist, amplitude, held):
-    source = iip3.SOURCE_LOAD.format(amplitude=amplitude, f1=iip3.F1_HZ, f2=iip3.F2_HZ)
+    source = iip3.SOURCE_LOAD.format(amplitude=amplitude, f1=iip3.F1_HZ, f2=iip3.F2_HZ, offset="10m")
     return CIRCUIT.format(header=header, netlist=netlist, root=ROOT, source=source,
                           int_en="0" if held else "{vdd}", loop="0" if held else "{vdd}")
 

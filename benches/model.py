@@ -1,25 +1,44 @@
 #!/usr/bin/env python3
-"""Transimpedance at 100 kHz of the fitted Verilog-A model against the transistor core, loop held."""
+"""The fitted Verilog-A model against the transistor core: transimpedance at 100 kHz with the loop held, and the
+correction and time constant of one cancellation."""
 
 import cmath
 import math
 import os
 import sys
 
+import numpy as np
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 import keihold_fit  # noqa: E402
+import measure  # noqa: E402
 from keihold_fit import FitError  # noqa: E402
 
 AC_BENCH = os.path.join(ROOT, "benches", "ac.sp")
-HELD_ERROR_MV = 1.0    # largest move of the held gates between the two operating points
+OSDI = os.path.join(ROOT, "build", "model", "keihold.osdi")
+MODEL_SOURCE = os.path.join(ROOT, "model", "keihold.va")
 PHASE_LIMIT_DEG = 90   # beyond it the model's output has the wrong sign, and no dB error means anything
 
+# cancellation timing: a preset with the switch closed, then the sequencer's LOOP, RELEASE and hold
+PRESET_S = 2e-6        # switch closed through the preset, which empties C_H
+CLOSE_S = 4e-6         # int_rst falls and loop rises
+OPEN_S = 52e-6         # 96 cycles of LOOP
+HOLD_S = 53e-6         # two cycles of RELEASE, then int_en falls
+END_S = 57e-6
+EDGE_S = 1e-9
+HELD_WINDOW_S = (55e-6, 57e-6)
+SETTLED_S = 4e-6       # end of LOOP over which the settled output is read
+DECAY_LEVELS = (0.5, 0.05)  # fractions of the output step between which the time constant is read
+
 # DECKS
-# The transistors are the ac testbench itself. The model sees its source, load and two-step held state.
-BENCH = """vdd vdd 0 {{vdd}}
+# The transistors are the ac testbench itself. The model sees its source and load, held with the integrator off
+# and the switch open. A DC operating point keeps no charge on the model's hold capacitors, so the source's 10 mV
+# offset is left out and the output sits near zero, where the transistors' held correction puts it.
+BENCH = """vdd vdd 0 {vdd}
 iref vdd ibias 10u
-vsrc srcp srcn dc 10m
+vsrc srcp srcn dc 0
 rsrcp srcp inp 500
 rsrcn srcn inn 500
 cinp inp 0 2p
@@ -28,27 +47,19 @@ iin inn inp dc 0 ac 1
 coutp outp 0 1p
 coutn outn 0 1p
 rload outp outn 20k
-vloop loop 0 {{vdd}}
+vloop loop 0 0
+vint_en int_en 0 0
+vint_rst int_rst 0 0
 """
 
 MODEL_DECK = """model keihold_va
 .include {header}
 
 {bench}
-n1 inp inn outp outn ibias loop vdd 0 keihold_fit
+n1 inp inn outp outn ibias loop int_en int_rst vdd 0 keihold_fit
 {card}
 
 .control
-op
-set loopplot = $curplot
-let hd_loop = v(n1#hp) - v(n1#hn)
-
-alter vloop dc = 0
-op
-let vhold_mv = 1e3 * (v(n1#hp) - v(n1#hn))
-let held_error_mv = 1e3 * abs(v(n1#hp) - v(n1#hn) - {{$loopplot}}.hd_loop)
-print held_error_mv vhold_mv
-
 ac lin 1 100k 100k
 let zt = (v(outp) - v(outn)) / (1 + (v(srcp) - v(inp)) / 500)
 let zt_re = real(zt)
@@ -57,6 +68,57 @@ print zt_re zt_im
 .endc
 .end
 """
+
+# One cancellation of the 10 mV source, the same text for the transistors and the model. The preset holds the
+# integrator's outputs at vcm with the switch closed, so C_H is emptied and the loop closes on zero correction.
+CANCEL_BENCH = """vdd vdd 0 {{vdd}}
+iref vdd ibias 10u
+vsrc srcp srcn dc 10m
+rsrcp srcp inp 500
+rsrcn srcn inn 500
+cinp inp 0 2p
+cinn inn 0 2p
+coutp outp 0 1p
+coutn outn 0 1p
+rload outp outn 20k
+vint_en int_en 0 pwl(0 {{vdd}} {hold:g} {{vdd}} {hold_edge:g} 0)
+vint_rst int_rst 0 pwl(0 {{vdd}} {close:g} {{vdd}} {close_edge:g} 0)
+vloop loop 0 pwl(0 {{vdd}} {preset:g} {{vdd}} {preset_edge:g} 0 {close:g} 0 {close_edge:g} {{vdd}} {open:g} {{vdd}}
++ {open_edge:g} 0)
+""".format(preset=PRESET_S, preset_edge=PRESET_S + EDGE_S, close=CLOSE_S, close_edge=CLOSE_S + EDGE_S,
+           open=OPEN_S, open_edge=OPEN_S + EDGE_S, hold=HOLD_S, hold_edge=HOLD_S + EDGE_S)
+
+CANCEL_CONTROL = """.control
+save outp outn {hp} {hn}
+tran 20n {end:g} 0 50n
+let vd = v(outp) - v(outn)
+let vh = v({hp}) - v({hn})
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt vd vh
+.endc
+.end
+"""
+
+CORE_CANCEL_DECK = """cancellation on transistors
+.include {header}
+.include {netlist}
+.include {root}/cells/keihold_core.sp
+
+{bench}vcmp_en cmp_en 0 0
+vstrobe strobe 0 0
+xcore inp inn outp outn outp outn intp intn intp intn ibias int_en int_rst loop cmp_en strobe hi lo hp hn vdd 0
++ keihold_core
+
+{control}"""
+
+MODEL_CANCEL_DECK = """cancellation on the model
+.include {header}
+
+{bench}n1 inp inn outp outn ibias loop int_en int_rst vdd 0 keihold_fit
+{card}
+
+{control}"""
 
 
 # FIGURES
@@ -77,6 +139,62 @@ def phase_error_deg(model, transistor):
     if model == 0 or transistor == 0:
         raise FitError("transimpedance is zero")
     return math.degrees(cmath.phase(model / transistor))
+
+
+def relative_error_pct(model, transistor):
+    """Model's error against the transistors' value, in percent of the transistors' value."""
+    if not (math.isfinite(model) and math.isfinite(transistor)):
+        raise FitError("a value to compare is not a number")
+    if transistor == 0:
+        raise FitError("the transistors' value is zero, so no relative error can be taken")
+    return 100 * abs(model - transistor) / abs(transistor)
+
+
+def loop_time_constant(t, v, closing, opening, levels=DECAY_LEVELS, settled=SETTLED_S):
+    """Time constant of the output's decay once the loop closes, from the times at which its distance from the
+    settled value first falls through the two fractions of the step, taken as an exponential.
+
+    Raises when the output does not settle close to zero, so that a loop that runs to a rail gives no figure."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    upper, lower = levels
+    if not 0 < lower < upper < 1:
+        raise FitError(f"decay levels {levels} are not two falling fractions")
+    try:
+        start = measure.value_at(t, v, closing)
+        final = measure.window_mean(t, v, opening - settled, opening)
+    except measure.MeasureError as error:
+        raise FitError(f"cancellation: {error}") from None
+    if start == 0:
+        raise FitError("cancellation: the output is zero as the loop closes")
+    if abs(final) > lower * abs(start):
+        raise FitError(f"cancellation: the output settles at {1e3 * final:.2f} mV from {1e3 * start:.2f} mV, "
+                       "so the loop does not cancel")
+    step = start - final
+    distance = (v - final) / step
+    try:
+        first = measure.edge_time(t, distance, upper, rising=False, after=closing)
+        second = measure.edge_time(t, distance, lower, rising=False, after=first)
+    except measure.MeasureError as error:
+        raise FitError(f"cancellation: the output does not decay ({error})") from None
+    if second > opening:
+        raise FitError("cancellation: the output had not decayed as the switch opened")
+    return (second - first) / math.log(upper / lower)
+
+
+def held_correction(t, vh, window=HELD_WINDOW_S):
+    """Mean of v(hp, hn) over the hold window."""
+    try:
+        return measure.window_mean(np.asarray(t, dtype=float), np.asarray(vh, dtype=float), *window)
+    except measure.MeasureError as error:
+        raise FitError(f"hold: {error}") from None
+
+
+def cancellation(folder, name, deck):
+    """Waveforms of one cancellation run: time, v(outp, outn) and v(hp, hn)."""
+    keihold_fit.run(folder, name, deck)
+    columns = keihold_fit.table(os.path.join(folder, f"{name}.txt"), ["time", "vd", "vh"])
+    return columns["time"], columns["vd"], columns["vh"]
 
 
 def parameter_figures(params):
@@ -102,6 +220,7 @@ def main():
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
             raise FitError("SIGNOFF_DIR not set; the model testbench runs under signoff")
+        keihold_fit.require_built(OSDI, [MODEL_SOURCE], "make osdi")
 
         params = keihold_fit.fit(os.path.join(folder, "fit"))
 
@@ -113,9 +232,7 @@ def main():
 
         card = keihold_fit.model_card(params)
         log = keihold_fit.run(folder, "model", MODEL_DECK.format(header=header, bench=BENCH, card=card))
-        model = keihold_fit.printed(log, ["held_error_mv", "vhold_mv", "zt_re", "zt_im"], "model.log")
-        if model["held_error_mv"] > HELD_ERROR_MV:
-            raise FitError(f"model hold moved {model['held_error_mv']:.3f} mV from the loop point")
+        model = keihold_fit.printed(log, ["zt_re", "zt_im"], "model.log")
 
         transistor_db = core["zt_db"]
         model_db = zt_db(model["zt_re"], model["zt_im"])
@@ -123,6 +240,24 @@ def main():
         if abs(phase_deg) > PHASE_LIMIT_DEG:
             raise FitError(f"model transimpedance is {phase_deg:.1f} degrees off the transistors', a sign slip")
         figures = parameter_figures(params)
+
+        # cancellation
+        control = CANCEL_CONTROL.format(hp="hp", hn="hn", end=END_S, name="cancel_core")
+        core_run = cancellation(folder, "cancel_core", CORE_CANCEL_DECK.format(
+            header=header, netlist=netlist, root=ROOT, bench=CANCEL_BENCH, control=control))
+        control = CANCEL_CONTROL.format(hp="n1#hp", hn="n1#hn", end=END_S, name="cancel_model")
+        model_run = cancellation(folder, "cancel_model", MODEL_CANCEL_DECK.format(
+            header=header, bench=CANCEL_BENCH, card=card, control=control))
+        correction_core = held_correction(core_run[0], core_run[2])
+        correction_model = held_correction(model_run[0], model_run[2])
+        correction_error = relative_error_pct(correction_model, correction_core)
+        try:
+            tau_core = loop_time_constant(core_run[0], core_run[1], CLOSE_S, OPEN_S)
+            tau_model = loop_time_constant(model_run[0], model_run[1], CLOSE_S, OPEN_S)
+        except FitError as error:
+            raise FitError(f"{error}; held correction {1e3 * correction_core:.3f} mV on transistors and "
+                           f"{1e3 * correction_model:.3f} mV on the model") from None
+        tau_error = relative_error_pct(tau_model, tau_core)
     except (FitError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -132,7 +267,12 @@ def main():
     print(f"zt_error_db = {zt_error_db(model_db, transistor_db):.4f}")
     print(f"zt_phase_error_deg = {phase_deg:.3f}")
     print(f"vhold_transistor_mv = {core['vhold_mv']:.3f}")
-    print(f"vhold_model_mv = {model['vhold_mv']:.3f}")
+    print(f"correction_transistor_mv = {1e3 * correction_core:.3f}")
+    print(f"correction_model_mv = {1e3 * correction_model:.3f}")
+    print(f"correction_error_pct = {correction_error:.3f}")
+    print(f"tau_loop_transistor_us = {1e6 * tau_core:.4f}")
+    print(f"tau_loop_model_us = {1e6 * tau_model:.4f}")
+    print(f"tau_loop_error_pct = {tau_error:.3f}")
     for name, value in figures.items():
         print(f"{name} = {value:.5g}")
     return 0

@@ -17,7 +17,9 @@ coutn outn 0 1p
 rload outp outn 20k
 
 * CHANNEL MODEL
-nchannel inp inn outp outn ibias loop vdd 0 keihold_fit
+* The sequencer's outputs are low at the operating point, so the model's integrator is off and C_H empty, and the
+* first run is a whole cancellation from zero correction.
+nchannel inp inn outp outn ibias loop int_en int_rst vdd 0 keihold_fit
 
 * FORCED OFFSET
 * OFFSET/10 kOhm from inp to inn, 1 us after the switch opens, removed 1 us after busy falls

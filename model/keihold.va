@@ -3,10 +3,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module keihold_va(inp, inn, outp, outn, ibias, loop, vdd, vss);
-    inout inp, inn, outp, outn, ibias, loop, vdd, vss;
-    electrical inp, inn, outp, outn, ibias, loop, vdd, vss;
-    electrical x0, x1, x2, intd, intp, intn, hp, hn;
+module keihold_va(inp, inn, outp, outn, ibias, loop, int_en, int_rst, vdd, vss);
+    inout inp, inn, outp, outn, ibias, loop, int_en, int_rst, vdd, vss;
+    electrical inp, inn, outp, outn, ibias, loop, int_en, int_rst, vdd, vss;
+    electrical x0, x1, x2, sump, sumn, intp, intn, hp, hn;
 
     // TIA
     parameter real a0 = 450 from (0:inf);           // op-amp differential gain at DC, loaded as in the channel
@@ -22,8 +22,10 @@ module keihold_va(inp, inn, outp, outn, ibias, loop, vdd, vss);
     parameter real r_bias = 50e3 from (0:inf);      // ibias pin to vss
 
     // INTEGRATOR
+    // C_H is the integrating capacitor, so R_int is tau_int / c_h.
     parameter real tau_int = 3.5e-6 from (0:inf);
     parameter real a_int = 1e4 from (0:inf);
+    parameter real g_tie = 3e-3 from (0:inf);       // summing-node ties to vcm, about 330 Ohm of gate
 
     // SAMPLE AND HOLD
     // Open, the switch still conducts g_on*exp(-vdd/(2*v_slope)), about 4e-28 S at 1.08 V. With g_off it leaks
@@ -39,6 +41,7 @@ module keihold_va(inp, inn, outp, outn, ibias, loop, vdd, vss);
     parameter real n_gm = 5 from [1:inf);           // sharpness of the range limit
 
     real vid, vod, g_sw, u_gm, i_corr;
+    real on, v_int, v_rail;
 
     analog begin
         // op-amp: a step in gain, two poles, then the output stage's saturation
@@ -55,17 +58,29 @@ module keihold_va(inp, inn, outp, outn, ibias, loop, vdd, vss);
         I(outp, inp) <+ V(outp, inp) / r_f + ddt(c_f * V(outp, inp));
         I(outn, inn) <+ V(outn, inn) / r_f + ddt(c_f * V(outn, inn));
 
-        // integrator: tau_int * d(v_int)/dt = -v(outp, outn)
-        I(intd, vss) <+ ddt(tau_int * V(intd, vss)) + V(intd, vss) / a_int + V(outp, outn);
-        V(intp, vss) <+ vcm + 0.5 * V(intd, vss);
-        V(intn, vss) <+ vcm - 0.5 * V(intd, vss);
+        // integrator: R_int into the summing nodes, C_H from there to the held gates
+        I(outp, sumn) <+ V(outp, sumn) * c_h / tau_int;
+        I(outn, sump) <+ V(outn, sump) * c_h / tau_int;
+        I(sumn, hp) <+ ddt(c_h * V(sumn, hp));
+        I(sump, hn) <+ ddt(c_h * V(sump, hn));
 
-        // sample switch and hold capacitors
+        // op-amp on only with int_en high and int_rst low; otherwise its inputs and outputs sit at vcm
+        on = 0.5 * (1 + tanh((V(int_en, vss) - 0.5 * V(vdd, vss)) / (2 * v_slope)))
+            * 0.5 * (1 - tanh((V(int_rst, vss) - 0.5 * V(vdd, vss)) / (2 * v_slope)));
+        I(sump, vss) <+ (1 - on) * g_tie * (V(sump, vss) - vcm);
+        I(sumn, vss) <+ (1 - on) * g_tie * (V(sumn, vss) - vcm);
+
+        // The output is clipped at the nearer rail, so that a loop of the wrong sign settles instead of running
+        // away.
+        v_rail = 2 * min(vcm, V(vdd, vss) - vcm);
+        v_int = on * v_rail * tanh(a_int * V(sump, sumn) / v_rail);
+        V(intp, vss) <+ vcm + 0.5 * v_int;
+        V(intn, vss) <+ vcm - 0.5 * v_int;
+
+        // sample switch
         g_sw = g_off + g_on * 0.5 * (1 + tanh((V(loop, vss) - 0.5 * V(vdd, vss)) / (2 * v_slope)));
         I(intp, hp) <+ g_sw * V(intp, hp);
         I(intn, hn) <+ g_sw * V(intn, hn);
-        I(hp, vss) <+ ddt(c_h * V(hp, vss));
-        I(hn, vss) <+ ddt(c_h * V(hn, vss));
 
         // transconductor: a positive v(hp, hn) drives current into inn and out of inp
         u_gm = gm * V(hp, hn) / i_max;

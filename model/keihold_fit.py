@@ -20,14 +20,12 @@ import measure  # noqa: E402
 # counts of the units in keihold_core, per side
 RF_UNITS = 4
 CF_PLATES = 2
-RINT_UNITS = 5
-CINT_PLATES = 2
 CH_PLATES = 4
 
 IBIAS_A = 10e-6
 POLE_BAND_HZ = (1e3, 2e6)     # op-amp gain fitted over this band, where two poles describe it
 SWING_FIT_V = 0.4             # largest |v(outp, outn)| in the output-swing fit, the cubic region
-TAU_BAND_HZ = (5e3, 50e3)     # integrating region of the unit integrator
+TAU_BAND_HZ = (5e3, 50e3)     # integrating region of the integrator
 CIN_HZ = 10e6                 # input capacitance read where the out-of-band tones sit
 GM_FIT_V = 0.5                # largest |v(hp, hn)| in the transconductor fit
 
@@ -146,12 +144,27 @@ vsrc srcd 0 dc 0 ac 1
 esp srcp vcmc srcd 0 0.5
 esn srcn vcmc srcd 0 -0.5
 
-* one R_int unit and one C_int plate per side, wired as in keihold_core
-xrp srcp sumn 0 rppd w=0.5u l=134.6u b=0
-xrn srcn sump 0 rppd w=0.5u l=134.6u b=0
+* R_int and C_H at full size, five units and four plates per side, wired as in keihold_core with the closed
+* switch left out. A single unit and plate, scaled up by twenty, scaled the op-amp's own delay of about 15 ns too.
+xrp1 srcp rp1 0 rppd w=0.5u l=67.3u b=0
+xrp2 rp1 rp2 0 rppd w=0.5u l=67.3u b=0
+xrp3 rp2 rp3 0 rppd w=0.5u l=67.3u b=0
+xrp4 rp3 rp4 0 rppd w=0.5u l=67.3u b=0
+xrp5 rp4 sumn 0 rppd w=0.5u l=67.3u b=0
+xrn1 srcn rn1 0 rppd w=0.5u l=67.3u b=0
+xrn2 rn1 rn2 0 rppd w=0.5u l=67.3u b=0
+xrn3 rn2 rn3 0 rppd w=0.5u l=67.3u b=0
+xrn4 rn3 rn4 0 rppd w=0.5u l=67.3u b=0
+xrn5 rn4 sump 0 rppd w=0.5u l=67.3u b=0
 xint sump sumn intp intn vcm ib_int en rst vdd 0 int_opamp
-xcp sumn intp cap_cmim w=57.7u l=57.7u
-xcn sump intn cap_cmim w=57.7u l=57.7u
+xcp1 sumn intp cap_cmim w=57.7u l=57.7u
+xcp2 sumn intp cap_cmim w=57.7u l=57.7u
+xcp3 sumn intp cap_cmim w=57.7u l=57.7u
+xcp4 sumn intp cap_cmim w=57.7u l=57.7u
+xcn1 sump intn cap_cmim w=57.7u l=57.7u
+xcn2 sump intn cap_cmim w=57.7u l=57.7u
+xcn3 sump intn cap_cmim w=57.7u l=57.7u
+xcn4 sump intn cap_cmim w=57.7u l=57.7u
 * DC feedback, so that the operating point does not rail. The inductors open it across the fit band, and the
 * 10 MOhm keeps the input common mode at vcm, where a plain short let it follow the outputs up to vdd.
 lfbp intp fbp 1e6
@@ -219,6 +232,25 @@ def environment():
         if not os.path.isfile(os.environ[name]):
             raise FitError(f"{name} names no file: {os.environ[name]}")
     return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+
+
+def require_built(library, sources, rule):
+    """Refuse a built library that is missing or older than one of its sources, naming the make rule that
+    rebuilds it."""
+    name = os.path.relpath(library, ROOT)
+    if not sources:
+        raise FitError(f"no sources given for {name}")
+    if not os.path.isfile(library):
+        raise FitError(f"no {name}; run {rule}")
+    built = os.path.getmtime(library)
+    newer = []
+    for source in sources:
+        if not os.path.isfile(source):
+            raise FitError(f"no {os.path.relpath(source, ROOT)}, a source of {name}")
+        if os.path.getmtime(source) > built:
+            newer.append(os.path.relpath(source, ROOT))
+    if newer:
+        raise FitError(f"{name} is older than {', '.join(newer)}; run {rule}")
 
 
 def complete(path, *lines):
@@ -392,7 +424,7 @@ def fit_integrator(freq, gain):
         raise FitError("integrator fit needs two or more nonzero points")
     taus = np.imag(-1 / gain) / (2 * math.pi * freq)
     if np.any(taus <= 0):
-        raise FitError("integrator fit: the unit integrator does not invert")
+        raise FitError("integrator fit: the integrator does not invert")
     spread = float((taus.max() - taus.min()) / taus.mean())
     return float(taus.mean()), spread
 
@@ -446,13 +478,13 @@ def fit_int(folder, header, netlist):
     log = run(folder, "fit_int", INT_DECK.format(header=header, netlist=netlist))
     out = printed(log, ["vint_out"], "fit_int.log")["vint_out"]
     if abs(out) > 0.1:
-        raise FitError(f"unit integrator output sits at {out:.3f} V, off its linear range")
+        raise FitError(f"integrator output sits at {out:.3f} V, off its linear range")
     ac = table(os.path.join(folder, "int_ac.txt"), ["freq", "gain_re", "gain_im"])
     inside = band(ac, *TAU_BAND_HZ)
     tau, spread = fit_integrator(ac["freq"][inside], ac["gain_re"][inside] + 1j * ac["gain_im"][inside])
     if spread > 0.02:
-        raise FitError(f"unit integrator tau varies by {100 * spread:.1f}% over the band")
-    return {"tau_int": tau * RINT_UNITS * CINT_PLATES}
+        raise FitError(f"integrator tau varies by {100 * spread:.1f}% over the band")
+    return {"tau_int": tau}
 
 
 def fit_units(folder, header, netlist):
