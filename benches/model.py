@@ -29,8 +29,7 @@ HOLD_S = 53e-6         # two cycles of RELEASE, then int_en falls
 END_S = 57e-6
 EDGE_S = 1e-9
 HELD_WINDOW_S = (55e-6, 57e-6)
-SETTLED_S = 4e-6       # end of LOOP over which the settled output is read
-DECAY_LEVELS = (0.5, 0.05)  # fractions of the output step between which the time constant is read
+DECAY_LEVELS = (0.5, 0.05)  # fractions of the output at the closing between which the time constant is read
 
 # DECKS
 # The transistors are the ac testbench itself. The model sees its source and load, held with the integrator off
@@ -150,11 +149,13 @@ def relative_error_pct(model, transistor):
     return 100 * abs(model - transistor) / abs(transistor)
 
 
-def loop_time_constant(t, v, closing, opening, levels=DECAY_LEVELS, settled=SETTLED_S):
-    """Time constant of the output's decay once the loop closes, from the times at which its distance from the
-    settled value first falls through the two fractions of the step, taken as an exponential.
+def loop_time_constant(t, v, closing, opening, levels=DECAY_LEVELS):
+    """Time constant of the output's decay once the loop closes, taken as an exponential towards a constant.
 
-    Raises when the output does not settle close to zero, so that a loop that runs to a rail gives no figure."""
+    The output is read where it first falls through the two fractions of its value at the closing and halfway
+    between, and three equally spaced points of an exponential give its time constant whatever the constant.
+    Raises when the output does not fall below the lower fraction before the switch opens, so that a loop that
+    runs to a rail gives no figure."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     upper, lower = levels
@@ -162,24 +163,25 @@ def loop_time_constant(t, v, closing, opening, levels=DECAY_LEVELS, settled=SETT
         raise FitError(f"decay levels {levels} are not two falling fractions")
     try:
         start = measure.value_at(t, v, closing)
-        final = measure.window_mean(t, v, opening - settled, opening)
+        end = measure.value_at(t, v, opening)
     except measure.MeasureError as error:
         raise FitError(f"cancellation: {error}") from None
     if start == 0:
         raise FitError("cancellation: the output is zero as the loop closes")
-    if abs(final) > lower * abs(start):
-        raise FitError(f"cancellation: the output settles at {1e3 * final:.2f} mV from {1e3 * start:.2f} mV, "
-                       "so the loop does not cancel")
-    step = start - final
-    distance = (v - final) / step
+    if abs(end) > lower * abs(start):
+        raise FitError(f"cancellation: the output goes from {1e3 * start:.2f} mV to {1e3 * end:.2f} mV, so the loop "
+                       "does not cancel")
     try:
-        first = measure.edge_time(t, distance, upper, rising=False, after=closing)
-        second = measure.edge_time(t, distance, lower, rising=False, after=first)
+        first = measure.edge_time(t, v / start, upper, rising=False, after=closing)
+        last = measure.edge_time(t, v / start, lower, rising=False, after=first)
     except measure.MeasureError as error:
         raise FitError(f"cancellation: the output does not decay ({error})") from None
-    if second > opening:
-        raise FitError("cancellation: the output had not decayed as the switch opened")
-    return (second - first) / math.log(upper / lower)
+    middle = (first + last) / 2
+    points = [measure.value_at(t, v, when) for when in (first, middle, last)]
+    ratio = (points[1] - points[2]) / (points[0] - points[1])
+    if not 0 < ratio < 1:
+        raise FitError("cancellation: the output does not decay as an exponential")
+    return (middle - first) / -math.log(ratio)
 
 
 def held_correction(t, vh, window=HELD_WINDOW_S):
@@ -190,11 +192,15 @@ def held_correction(t, vh, window=HELD_WINDOW_S):
         raise FitError(f"hold: {error}") from None
 
 
-def cancellation(folder, name, deck):
+def read_run(path):
     """Waveforms of one cancellation run: time, v(outp, outn) and v(hp, hn)."""
-    keihold_fit.run(folder, name, deck)
-    columns = keihold_fit.table(os.path.join(folder, f"{name}.txt"), ["time", "vd", "vh"])
+    columns = keihold_fit.table(path, ["time", "vd", "vh"])
     return columns["time"], columns["vd"], columns["vh"]
+
+
+def cancellation(folder, name, deck):
+    keihold_fit.run(folder, name, deck)
+    return read_run(os.path.join(folder, f"{name}.txt"))
 
 
 def parameter_figures(params):

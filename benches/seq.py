@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Self-checking testbench of the keihold sequencer, run in ngspice through d_cosim around the channel model."""
 
+import glob
 import os
 import sys
 from collections import namedtuple
@@ -16,6 +17,8 @@ import measure  # noqa: E402
 DECK = os.path.join(ROOT, "benches", "seq.sp")
 COSIM = os.path.join(ROOT, "build", "cosim", "keihold_cosim.so")
 OSDI = os.path.join(ROOT, "build", "model", "keihold.osdi")
+RTL = os.path.join(ROOT, "rtl", "*.sv")
+MODEL_SOURCE = os.path.join(ROOT, "model", "keihold.va")
 
 CLOCK_S = 0.5e-6
 SAMPLE_S = 150e-9      # outputs are read this long after each rising clock edge
@@ -381,6 +384,15 @@ def intervals_text(intervals, cycles=False):
 
 
 # SIMULATION
+def built():
+    """Refuse a sequencer or model library older than its sources."""
+    try:
+        keihold_fit.require_built(COSIM, sorted(glob.glob(RTL)), "make rtl")
+        keihold_fit.require_built(OSDI, [MODEL_SOURCE], "make osdi")
+    except keihold_fit.FitError as error:
+        raise BenchError(str(error)) from None
+
+
 def simulate(folder, header):
     try:
         params = keihold_fit.fit(os.path.join(folder, "fit"))
@@ -399,9 +411,7 @@ def main():
         print(f"seq: {error.args[0]} is not set; run under signoff", file=sys.stderr)
         return 2
     try:
-        for path, rule in ((COSIM, "make rtl"), (OSDI, "make osdi")):
-            if not os.path.isfile(path):
-                raise BenchError(f"no {os.path.relpath(path, ROOT)}; {rule} builds it")
+        built()
         os.makedirs(os.path.join(folder, "fit"), exist_ok=True)
         simulate(folder, header)
         waves = read(os.path.join(folder, "seq.dat"))

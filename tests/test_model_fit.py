@@ -56,6 +56,134 @@ def test_parameter_figures_need_every_parameter():
         model.parameter_figures(params)
 
 
+# CANCELLATION
+def decay(tau, start=-97.5e-3, final=-0.2e-3, step=10e-9):
+    """v(outp, outn) of a first-order cancellation, held at start until the loop closes."""
+    t = np.arange(0, model.END_S + step / 2, step)
+    since = np.clip(t - model.CLOSE_S, 0, None)
+    return t, final + (start - final) * np.exp(-since / tau)
+
+
+@pytest.mark.parametrize("start", [-97.5e-3, 97.5e-3])
+def test_time_constant_of_known_decay_either_sign(start):
+    t, v = decay(3.9e-6, start=start, final=-0.01 * start)
+    assert model.loop_time_constant(t, v, model.CLOSE_S, model.OPEN_S) == pytest.approx(3.9e-6, rel=2e-3)
+
+
+def test_time_constant_tells_a_factor_of_two():
+    t, v = decay(7.8e-6)
+    assert model.loop_time_constant(t, v, model.CLOSE_S, model.OPEN_S) == pytest.approx(7.8e-6, rel=2e-3)
+
+
+def test_loop_of_the_wrong_sign_gives_no_time_constant():
+    # The output runs away from zero and settles where the correction's range ends.
+    t, v = decay(3.9e-6, start=-97.5e-3, final=-280e-3)
+    with pytest.raises(FitError, match="does not cancel"):
+        model.loop_time_constant(t, v, model.CLOSE_S, model.OPEN_S)
+    t, v = decay(-3.9e-6, start=-1e-3, final=0.0)
+    with pytest.raises(FitError):
+        model.loop_time_constant(t, np.clip(v, -0.5, 0.5), model.CLOSE_S, model.OPEN_S)
+
+
+def test_decay_too_slow_for_the_loop_fails():
+    t, v = decay(40e-6, final=0.0)
+    with pytest.raises(FitError):
+        model.loop_time_constant(t, v, model.CLOSE_S, model.OPEN_S)
+
+
+def test_time_constant_outside_the_run_fails():
+    t, v = decay(3.9e-6)
+    short = t < 30e-6
+    with pytest.raises(FitError):
+        model.loop_time_constant(t[short], v[short], model.CLOSE_S, model.OPEN_S)
+
+
+def test_held_correction_is_the_mean_over_the_hold():
+    t = np.linspace(0, model.END_S, 5701)
+    vh = np.where(t < model.HOLD_S, 0.0, 108.6e-3) + 1e-3 * np.sin(2 * np.pi * 1e6 * t)
+    assert model.held_correction(t, vh) == pytest.approx(108.6e-3, abs=1e-6)
+    with pytest.raises(FitError):
+        model.held_correction(t[t < 56e-6], vh[t < 56e-6])
+
+
+@pytest.mark.parametrize("model_value, transistor, expected", [
+    (110.0, 100.0, 10.0), (100.0, 110.0, 100 / 11), (217.3, 108.65, 100.0), (-108.9, 108.7, 100 * 217.6 / 108.7)])
+def test_relative_error_against_the_transistors(model_value, transistor, expected):
+    assert model.relative_error_pct(model_value, transistor) == pytest.approx(expected)
+
+
+def test_relative_error_of_a_sign_slip_misses_the_row():
+    assert model.relative_error_pct(-108.9, 108.7) > 3
+    assert model.relative_error_pct(108.9, -108.7) > 3
+
+
+@pytest.mark.parametrize("model_value, transistor", [(1.0, 0.0), (math.nan, 1.0), (1.0, math.inf)])
+def test_relative_error_without_a_reference_fails(model_value, transistor):
+    with pytest.raises(FitError):
+        model.relative_error_pct(model_value, transistor)
+
+
+def test_cancellation_file_round_trip(tmp_path):
+    t, v = decay(3.9e-6)
+    path = tmp_path / "cancel.txt"
+    with open(path, "w") as handle:
+        handle.write("time vd vh\n")
+        np.savetxt(handle, np.column_stack([t, v, np.full_like(t, 0.1)]))
+    time, vd, vh = model.read_run(str(path))
+    assert model.loop_time_constant(time, vd, model.CLOSE_S, model.OPEN_S) == pytest.approx(3.9e-6, rel=2e-3)
+    assert model.held_correction(time, vh) == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("text", ["time vd\n0 1\n1 2\n2 3\n", "time vd vh\n0 1 2\n1 x 2\n2 3 4\n", ""])
+def test_missing_or_garbled_cancellation_file_fails(tmp_path, text):
+    path = tmp_path / "cancel.txt"
+    path.write_text(text)
+    with pytest.raises(FitError):
+        model.read_run(str(path))
+    with pytest.raises(FitError):
+        model.read_run(str(tmp_path / "none.txt"))
+
+
+# BUILT LIBRARIES
+def aged(path, seconds):
+    path.write_text("x")
+    os.utime(path, (seconds, seconds))
+    return str(path)
+
+
+def test_library_newer_than_its_sources_passes(tmp_path):
+    source = aged(tmp_path / "keihold.va", 1000)
+    keihold_fit.require_built(aged(tmp_path / "keihold.osdi", 2000), [source], "make osdi")
+
+
+def test_library_older_than_a_source_names_the_rule(tmp_path):
+    sources = [aged(tmp_path / "a.sv", 1000), aged(tmp_path / "b.sv", 3000)]
+    with pytest.raises(FitError, match="older than .*b.sv; run make rtl"):
+        keihold_fit.require_built(aged(tmp_path / "lib.so", 2000), sources, "make rtl")
+
+
+def test_missing_library_or_source_fails(tmp_path):
+    source = aged(tmp_path / "keihold.va", 1000)
+    with pytest.raises(FitError, match="run make osdi"):
+        keihold_fit.require_built(str(tmp_path / "keihold.osdi"), [source], "make osdi")
+    library = aged(tmp_path / "keihold.osdi", 2000)
+    with pytest.raises(FitError):
+        keihold_fit.require_built(library, [str(tmp_path / "gone.va")], "make osdi")
+    with pytest.raises(FitError):
+        keihold_fit.require_built(library, [], "make osdi")
+
+
+def test_model_bench_refuses_a_stale_model(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_HEADER", aged(tmp_path / "header.spice", 1000))
+    monkeypatch.setenv("SIGNOFF_NETLIST", aged(tmp_path / "cells.spice", 1000))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(model, "MODEL_SOURCE", aged(tmp_path / "keihold.va", 3000))
+    monkeypatch.setattr(model, "OSDI", aged(tmp_path / "keihold.osdi", 2000))
+    monkeypatch.setattr(keihold_fit, "fit", lambda folder: pytest.fail("the fit ran on a stale model"))
+    assert model.main() == 1
+    assert "run make osdi" in capsys.readouterr().err
+
+
 # TONE READER AND INTERCEPT
 def two_tones(amplitude, cubic, samples=40000, period=10e-6):
     t = period * np.arange(samples) / samples

@@ -184,3 +184,34 @@ def test_garbled_waveform_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(measure.MeasureError, match="no waveform file"):
         seq.read(str(tmp_path / "seq.dat"))
+
+
+# BUILT LIBRARIES
+def aged(path, seconds):
+    path.write_text("x")
+    os.utime(path, (seconds, seconds))
+    return str(path)
+
+
+@pytest.mark.parametrize("stale, rule", [("cosim", "make rtl"), ("osdi", "make osdi")])
+def test_stale_library_is_refused_with_its_rule(monkeypatch, tmp_path, capsys, stale, rule):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", aged(tmp_path / "header.spice", 1000))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setattr(seq, "RTL", aged(tmp_path / "keihold_seq.sv", 2000))
+    monkeypatch.setattr(seq, "MODEL_SOURCE", aged(tmp_path / "keihold.va", 2000))
+    monkeypatch.setattr(seq, "COSIM", aged(tmp_path / "keihold_cosim.so", 1000 if stale == "cosim" else 3000))
+    monkeypatch.setattr(seq, "OSDI", aged(tmp_path / "keihold.osdi", 1000 if stale == "osdi" else 3000))
+    monkeypatch.setattr(seq, "simulate", lambda folder, header: pytest.fail("simulated with a stale library"))
+    assert seq.main() == 1
+    assert f"run {rule}" in capsys.readouterr().err
+
+
+def test_missing_library_is_refused(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", aged(tmp_path / "header.spice", 1000))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setattr(seq, "COSIM", str(tmp_path / "keihold_cosim.so"))
+    monkeypatch.setattr(seq, "simulate", lambda folder, header: pytest.fail("simulated without a library"))
+    assert seq.main() == 1
+    assert "run make rtl" in capsys.readouterr().err
