@@ -149,6 +149,10 @@ def relative_error_pct(model, transistor):
     return 100 * abs(model - transistor) / abs(transistor)
 
 
+class NoDecay(FitError):
+    """The loop ran and did not cancel, so it has no time constant."""
+
+
 def loop_time_constant(t, v, closing, opening, levels=DECAY_LEVELS):
     """Time constant of the output's decay once the loop closes, taken as an exponential towards a constant.
 
@@ -169,18 +173,18 @@ def loop_time_constant(t, v, closing, opening, levels=DECAY_LEVELS):
     if start == 0:
         raise FitError("cancellation: the output is zero as the loop closes")
     if abs(end) > lower * abs(start):
-        raise FitError(f"cancellation: the output goes from {1e3 * start:.2f} mV to {1e3 * end:.2f} mV, so the loop "
-                       "does not cancel")
+        raise NoDecay(f"cancellation: the output goes from {1e3 * start:.2f} mV to {1e3 * end:.2f} mV, so the loop "
+                      "does not cancel")
     try:
         first = measure.edge_time(t, v / start, upper, rising=False, after=closing)
         last = measure.edge_time(t, v / start, lower, rising=False, after=first)
     except measure.MeasureError as error:
-        raise FitError(f"cancellation: the output does not decay ({error})") from None
+        raise NoDecay(f"cancellation: the output does not decay ({error})") from None
     middle = (first + last) / 2
     points = [measure.value_at(t, v, when) for when in (first, middle, last)]
     ratio = (points[1] - points[2]) / (points[0] - points[1])
     if not 0 < ratio < 1:
-        raise FitError("cancellation: the output does not decay as an exponential")
+        raise NoDecay("cancellation: the output does not decay as an exponential")
     return (middle - first) / -math.log(ratio)
 
 
@@ -221,6 +225,7 @@ def parameter_figures(params):
 
 
 def main():
+    figures = {}
     try:
         header, netlist = keihold_fit.environment()
         folder = os.environ.get("SIGNOFF_DIR")
@@ -230,6 +235,7 @@ def main():
 
         params = keihold_fit.fit(os.path.join(folder, "fit"))
 
+        # transimpedance, held
         deck = keihold_fit.complete(AC_BENCH, f".include {header}", f".include {netlist}")
         log = keihold_fit.run(folder, "core", deck)
         core = keihold_fit.printed(log, ["zt_db", "held_error_mv", "vhold_mv", "zt_re", "zt_im"], "core.log")
@@ -240,12 +246,15 @@ def main():
         log = keihold_fit.run(folder, "model", MODEL_DECK.format(header=header, bench=BENCH, card=card))
         model = keihold_fit.printed(log, ["zt_re", "zt_im"], "model.log")
 
-        transistor_db = core["zt_db"]
         model_db = zt_db(model["zt_re"], model["zt_im"])
         phase_deg = phase_error_deg(complex(model["zt_re"], model["zt_im"]), complex(core["zt_re"], core["zt_im"]))
         if abs(phase_deg) > PHASE_LIMIT_DEG:
             raise FitError(f"model transimpedance is {phase_deg:.1f} degrees off the transistors', a sign slip")
-        figures = parameter_figures(params)
+        figures["zt_transistor_db"] = core["zt_db"]
+        figures["zt_model_db"] = model_db
+        figures["zt_error_db"] = zt_error_db(model_db, core["zt_db"])
+        figures["zt_phase_error_deg"] = phase_deg
+        figures["vhold_transistor_mv"] = core["vhold_mv"]
 
         # cancellation
         control = CANCEL_CONTROL.format(hp="hp", hn="hn", end=END_S, name="cancel_core")
@@ -256,32 +265,34 @@ def main():
             header=header, bench=CANCEL_BENCH, card=card, control=control))
         correction_core = held_correction(core_run[0], core_run[2])
         correction_model = held_correction(model_run[0], model_run[2])
-        correction_error = relative_error_pct(correction_model, correction_core)
+        figures["correction_transistor_mv"] = 1e3 * correction_core
+        figures["correction_model_mv"] = 1e3 * correction_model
+        figures["correction_error_pct"] = relative_error_pct(correction_model, correction_core)
+
+        # A loop that does not cancel leaves its time-constant rows unmeasured, which fails them, while the held
+        # correction row is judged on its figure.
         try:
             tau_core = loop_time_constant(core_run[0], core_run[1], CLOSE_S, OPEN_S)
             tau_model = loop_time_constant(model_run[0], model_run[1], CLOSE_S, OPEN_S)
-        except FitError as error:
-            raise FitError(f"{error}; held correction {1e3 * correction_core:.3f} mV on transistors and "
-                           f"{1e3 * correction_model:.3f} mV on the model") from None
-        tau_error = relative_error_pct(tau_model, tau_core)
+            figures["tau_loop_transistor_us"] = 1e6 * tau_core
+            figures["tau_loop_model_us"] = 1e6 * tau_model
+            figures["tau_loop_error_pct"] = relative_error_pct(tau_model, tau_core)
+        except NoDecay as error:
+            print(f"model: {error}", file=sys.stderr)
+        figures.update(parameter_figures(params))
     except (FitError, OSError) as error:
+        # what was measured before the failure, for the log
+        show(figures)
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    print(f"zt_transistor_db = {transistor_db:.4f}")
-    print(f"zt_model_db = {model_db:.4f}")
-    print(f"zt_error_db = {zt_error_db(model_db, transistor_db):.4f}")
-    print(f"zt_phase_error_deg = {phase_deg:.3f}")
-    print(f"vhold_transistor_mv = {core['vhold_mv']:.3f}")
-    print(f"correction_transistor_mv = {1e3 * correction_core:.3f}")
-    print(f"correction_model_mv = {1e3 * correction_model:.3f}")
-    print(f"correction_error_pct = {correction_error:.3f}")
-    print(f"tau_loop_transistor_us = {1e6 * tau_core:.4f}")
-    print(f"tau_loop_model_us = {1e6 * tau_model:.4f}")
-    print(f"tau_loop_error_pct = {tau_error:.3f}")
+    show(figures)
+    return 0
+
+
+def show(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.5g}")
-    return 0
 
 
 if __name__ == "__main__":
