@@ -25,7 +25,7 @@ module keihold_va(inp, inn, outp, outn, ibias, loop, int_en, int_rst, vdd, vss);
     // C_H is the integrating capacitor, so R_int is tau_int / c_h.
     parameter real tau_int = 3.5e-6 from (0:inf);
     parameter real a_int = 1e4 from (0:inf);
-    parameter real g_tie = 3e-3 from (0:inf);       // summing-node ties to vcm, about 330 Ohm of gate
+    parameter real g_tie = 3e-3 from (0:inf);       // summing-node ties to vcm, about 300 Ohm
 
     // SAMPLE AND HOLD
     // Open, the switch still conducts g_on*exp(-vdd/(2*v_slope)), about 4e-28 S at 1.08 V. With g_off it leaks
