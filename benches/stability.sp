@@ -86,8 +86,8 @@ cfn outn inn {cf}
 coutp outp 0 1p
 coutn outn 0 1p
 rload outp outn 20k
-rintp outp vcm 350k
-rintn outn vcm 350k
+rintp outp vcm 175k
+rintn outn vcm 175k
 xtia inn inp tiap tian vcm ib hb nc vdd 0 tia_opamp
 vbtp outp tiap dc 0 ac 0
 vbtn outn tian dc 0 ac 0 180

@@ -32,12 +32,12 @@ xcfn1 outn inn cap_cmim w=64.5u l=64.5u
 xcfn2 outn inn cap_cmim w=64.5u l=64.5u
 
 * LOAD
-* 1 pF per side and 20 kOhm across, with the integrator's 350 kOhm inputs
+* 1 pF per side and 20 kOhm across, with the integrator's 175 kOhm inputs
 coutp outp 0 1p
 coutn outn 0 1p
 rload outp outn 20k
-rintp outp vcm 350k
-rintn outn vcm 350k
+rintp outp vcm 175k
+rintn outn vcm 175k
 
 * inp drives the inverting input, as in keihold_core
 xtia inn inp outp outn vcm ib_tia 0 0 vdd 0 tia_opamp

@@ -426,9 +426,9 @@ loop, cmp_en, strobe, hi, lo) and the held nodes (hp, hn) brought out.
 ## Operation
 
 The sequencer acts on start at the third clock edge after it rises (two synchroniser flops, then the state
-register). The integrator wakes and is reset for
-8 cycles, the loop is closed for 96 cycles (48 us), and the switch opens while the integrator still drives for
-2 more cycles, after which the integrator is powered down. With tm the window comparator is enabled for 8 cycles and
+register). The integrator wakes for 8 cycles with its inputs and outputs
+held at vcm, which leaves the correction on the hold capacitors as it was, the loop is closed for 96 cycles (48 us),
+and the switch opens 2 cycles before the integrator is powered down. With tm the window comparator is enabled for 8 cycles and
 strobed once, and flag is registered. From the start edge to busy falling a run took {run_us:.1f} us without tm and
 {run_tm_us:.1f} us with it (the sequencer testbench, Verilog-A model with the RTL through d_cosim).
 
