@@ -210,9 +210,9 @@ def cancellation(folder, name, deck):
 def parameter_figures(params):
     """Fitted parameters under names of their own, in the units a designer reads them in."""
     scales = {"a0": ("a0_db", None), "f_z": ("f_z_khz", 1e-3), "f_q": ("f_q_khz", 1e-3),
-              "f_p": ("f_p_khz", 1e-3), "f_p2": ("f_p2_mhz", 1e-6),
-              "v_sat": ("v_sat_v", 1.0), "c_in": ("c_in_pf", 1e12), "r_f": ("r_f_kohm", 1e-3),
-              "c_f": ("c_f_pf", 1e12), "c_h": ("c_h_pf", 1e12), "vcm": ("vcm_v", 1.0),
+              "f_p": ("f_p_khz", 1e-3), "f_p2": ("f_p2_mhz", 1e-6), "f_r": ("f_r_mhz", 1e-6),
+              "v_lin": ("v_lin_mv", 1e3), "v_sat": ("v_sat_v", 1.0), "c_in": ("c_in_pf", 1e12),
+              "r_f": ("r_f_kohm", 1e-3), "c_f": ("c_f_pf", 1e12), "c_h": ("c_h_pf", 1e12), "vcm": ("vcm_v", 1.0),
               "r_bias": ("r_bias_kohm", 1e-3), "tau_int": ("tau_int_us", 1e6), "gm": ("gm_us", 1e6),
               "i_max": ("i_max_ua", 1e6), "n_gm": ("n_gm", 1.0)}
     missing = [key for key in scales if key not in params]

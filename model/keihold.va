@@ -14,6 +14,8 @@ module keihold_va(inp, inn, outp, outn, ibias, loop, int_en, int_rst, vdd, vss);
     parameter real f_z = 20e3 from (0:inf);         // the class-AB level shift's corner: the gain steps up by
     parameter real f_q = 20e3 from (0:inf);         // f_q / f_z between these two
     parameter real f_p2 = 20e6 from (0:inf);        // second pole, near the out-of-band tones
+    parameter real f_r = 60e6 from (0:inf);         // right-half-plane zero, excess phase near them
+    parameter real v_lin = 0.15 from (0:inf);       // input pair's linear range, the scale of its tanh
     parameter real v_sat = 0.8 from (0:inf);        // differential output swing of the tanh
     parameter real c_in = 1e-12 from [0:inf);       // differential input capacitance
     parameter real r_f = 5e3 from (0:inf);
@@ -40,15 +42,17 @@ module keihold_va(inp, inn, outp, outn, ibias, loop, int_en, int_rst, vdd, vss);
     parameter real i_max = 18e-6 from (0:inf);      // range
     parameter real n_gm = 5 from [1:inf);           // sharpness of the range limit
 
-    real vid, vod, g_sw, u_gm, i_corr;
+    real vid, vpair, vod, g_sw, u_gm, i_corr;
     real on, v_int, v_rail;
 
     analog begin
-        // op-amp: a step in gain, two poles, then the output stage's saturation
+        // op-amp: the input pair's tanh, a step in gain, two poles and a zero, then the output stage's saturation
         vid = V(inn, inp);
-        I(x0, vss) <+ V(x0, vss) - vid - ddt(vid / (`M_TWO_PI * f_z)) + ddt(V(x0, vss) / (`M_TWO_PI * f_q));
+        vpair = v_lin * tanh(vid / v_lin);
+        I(x0, vss) <+ V(x0, vss) - vpair - ddt(vpair / (`M_TWO_PI * f_z)) + ddt(V(x0, vss) / (`M_TWO_PI * f_q));
         I(x1, vss) <+ V(x1, vss) - a0 * V(x0, vss) + ddt(V(x1, vss) / (`M_TWO_PI * f_p));
-        I(x2, vss) <+ V(x2, vss) - V(x1, vss) + ddt(V(x2, vss) / (`M_TWO_PI * f_p2));
+        I(x2, vss) <+ V(x2, vss) - V(x1, vss) + ddt(V(x1, vss) / (`M_TWO_PI * f_r))
+            + ddt(V(x2, vss) / (`M_TWO_PI * f_p2));
         vod = v_sat * tanh(V(x2, vss) / v_sat);
         V(outp, vss) <+ vcm + 0.5 * vod;
         V(outn, vss) <+ vcm - 0.5 * vod;

@@ -23,8 +23,10 @@ CF_PLATES = 2
 CH_PLATES = 4
 
 IBIAS_A = 10e-6
-POLE_BAND_HZ = (1e3, 2e6)     # op-amp gain fitted over this band, where two poles describe it
+POLE_BAND_HZ = (1e3, 10e6)    # op-amp gain fitted up to the lower out-of-band tone
 SWING_FIT_V = 0.4             # largest |v(outp, outn)| in the output-swing fit, the cubic region
+PAIR_SWEEP_V = 0.1            # source sweep of the input pair's deck, about +-95 mV across the pair
+PAIR_FIT_V = 0.05             # largest |v(inn, inp)| in the input pair's fit, both tones' peak at -30 dBm
 TAU_BAND_HZ = (5e3, 50e3)     # integrating region of the integrator
 CIN_HZ = 10e6                 # input capacitance read where the out-of-band tones sit
 GM_FIT_V = 0.5                # largest |v(hp, hn)| in the transconductor fit
@@ -35,8 +37,8 @@ class FitError(Exception):
 
 
 # DECKS
-TIA_DECK = """fit tia_opamp
-.include {header}
+# The TIA op-amp with the channel's source, feedback and load, shared by the gain and the input pair's decks
+TIA_CIRCUIT = """.include {header}
 .include {netlist}
 
 vdd vdd 0 {{vdd}}
@@ -73,13 +75,18 @@ rintn outn vcm 350k
 vprobep inp ainp dc 0
 vproben inn ainn dc 0
 xtia ainn ainp outp outn vcm ib_tia 0 0 vdd 0 tia_opamp
+"""
 
+TIA_DECK = """fit tia_opamp
+{circuit}
 .control
 set wr_singlescale
 set wr_vecnames
 op
 let vcm_out = (v(outp) + v(outn)) / 2
-print vcm_out
+let x1p_v = v(xtia.x1p)
+let x1n_v = v(xtia.x1n)
+print vcm_out x1p_v x1n_v
 
 ac dec 20 1k 100meg
 let freq = real(frequency)
@@ -97,6 +104,27 @@ dc iin -120u 120u 2u
 let vod = v(outp) - v(outn)
 let vid = v(inn) - v(inp)
 wrdata tia_dc.txt vod vid
+.endc
+.end
+"""
+
+# The first stage's outputs are pinned at their quiescent level, so the sweep reaches tens of millivolts across the
+# input pair without railing x1, and the pins take the pair's differential current. The 1 TOhm shunts let the
+# pinned operating point converge without the transient fallback.
+PAIR_DECK = """fit tia_opamp input pair
+{circuit}
+.option rshunt=1e12
+vpinp xtia.x1p 0 dc {x1p:.10g}
+vpinn xtia.x1n 0 dc {x1n:.10g}
+
+.control
+set wr_singlescale
+set wr_vecnames
+option reltol=1e-6 vntol=1e-9 abstol=1e-14
+dc vsrc -{sweep:g} {sweep:g} 1m
+let vid = v(inn) - v(inp)
+let ipair = (i(vpinn) - i(vpinp)) / 2
+wrdata pair_dc.txt vid ipair
 .endc
 .end
 """
@@ -367,6 +395,33 @@ def fit_shelf(freq, gain):
     return float(a0), float(f_z), float(f_q), float(f_p), float(f_p2), worst
 
 
+def fit_opamp(freq, gain):
+    """(a0, f_z, f_q, f_p, f_p2, f_r, worst) of the shelf of fit_shelf times (1 - j f / f_r), fitted to complex gain
+    in relative error. The right-half-plane zero carries the excess phase that the op-amp shows near the out-of-band
+    tones without the fall in gain that a third pole would give."""
+    a0, f_z, f_q, f_p, f_p2, _ = fit_shelf(freq, gain)
+    freq = np.asarray(freq, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+
+    def response(p, f):
+        return (10 ** p[0] * (1 + 1j * f / 10 ** p[1]) * (1 - 1j * f / 10 ** p[5])
+                / ((1 + 1j * f / 10 ** p[2]) * (1 + 1j * f / 10 ** p[3]) * (1 + 1j * f / 10 ** p[4])))
+
+    def residual(p):
+        error = response(p, freq) / gain - 1
+        return np.concatenate((error.real, error.imag))
+
+    start = [math.log10(value) for value in (a0, f_z, f_q, f_p, f_p2, 2 * f_p2)]
+    result = least_squares(residual, start)
+    if not result.success:
+        raise FitError(f"op-amp gain fit failed: {result.message}")
+    a0, f_z, f_q, f_p, f_p2, f_r = 10 ** result.x
+    if f_p2 < f_p:
+        f_p, f_p2 = f_p2, f_p
+    worst = float(np.max(abs(response(result.x, freq) / gain - 1)))
+    return float(a0), float(f_z), float(f_q), float(f_p), float(f_p2), float(f_r), worst
+
+
 def fit_tanh(x, y):
     """(slope, limit, offset, worst) of y = limit * tanh(slope * (x - offset) / limit) fitted to x, y."""
     x = np.asarray(x, dtype=float)
@@ -437,29 +492,52 @@ def band(columns, low, high):
     return inside
 
 
+def pair_range(vid, ipair):
+    """v_lin of ipair = limit * tanh(vid / v_lin), fitted over |vid| <= PAIR_FIT_V."""
+    vid = np.asarray(vid, dtype=float)
+    ipair = np.asarray(ipair, dtype=float)
+    if len(vid) != len(ipair) or not np.all(np.isfinite(vid)) or not np.all(np.isfinite(ipair)):
+        raise FitError("input pair sweep has missing or unreadable points")
+    if vid.min() > -PAIR_FIT_V or vid.max() < PAIR_FIT_V:
+        raise FitError(f"input pair sweep spans {vid.min():.4f} to {vid.max():.4f} V, short of +-{PAIR_FIT_V:g} V")
+    inside = abs(vid) <= PAIR_FIT_V
+    slope, limit, _, worst = fit_tanh(vid[inside], ipair[inside])
+    if slope <= 0:
+        raise FitError("input pair current falls as v(inn, inp) rises: its pins or inputs are crossed")
+    if worst > 0.01:
+        raise FitError(f"tanh leaves a {100 * worst:.1f}% error in the input pair's current")
+    return limit / slope
+
+
 def fit_tia(folder, header, netlist):
-    log = run(folder, "fit_tia", TIA_DECK.format(header=header, netlist=netlist))
+    circuit = TIA_CIRCUIT.format(header=header, netlist=netlist)
+    log = run(folder, "fit_tia", TIA_DECK.format(circuit=circuit))
     ac = table(os.path.join(folder, "tia_ac.txt"), ["freq", "gain_re", "gain_im", "yin_re", "yin_im"])
     dc = table(os.path.join(folder, "tia_dc.txt"), ["vod", "vid"])
-    printed(log, ["vcm_out"], "fit_tia.log")
+    x1 = printed(log, ["vcm_out", "x1p_v", "x1n_v"], "fit_tia.log")
+
+    run(folder, "fit_pair", PAIR_DECK.format(circuit=circuit, x1p=x1["x1p_v"], x1n=x1["x1n_v"], sweep=PAIR_SWEEP_V))
+    pair = table(os.path.join(folder, "pair_dc.txt"), ["vid", "ipair"])
+    v_lin = pair_range(pair["vid"], pair["ipair"])
 
     inside = band(ac, *POLE_BAND_HZ)
     gain = ac["gain_re"] + 1j * ac["gain_im"]
-    a0, f_z, f_q, f_p, f_p2, worst = fit_shelf(ac["freq"][inside], gain[inside])
+    a0, f_z, f_q, f_p, f_p2, f_r, worst = fit_opamp(ac["freq"][inside], gain[inside])
     if worst > 0.02:
-        raise FitError(f"a gain step and two poles leave a {100 * worst:.1f}% error in the TIA op-amp gain")
+        raise FitError(f"a gain step, two poles and a zero leave a {100 * worst:.1f}% error in the TIA op-amp gain")
 
     index = int(np.argmin(abs(ac["freq"] - CIN_HZ)))
     c_in = float(ac["yin_im"][index] / (2 * math.pi * ac["freq"][index]))
     if c_in < 0:
         raise FitError("TIA op-amp input admittance is not capacitive")
 
-    # output swing: v(outp, outn) against a0 * v(inn, inp), where one pole is flat
+    # output swing: v(outp, outn) against the gain after the input pair's tanh, at DC
     swing = abs(dc["vod"]) <= SWING_FIT_V
-    _, v_sat, _, worst = fit_tanh(a0 * dc["vid"][swing], dc["vod"][swing])
+    _, v_sat, _, worst = fit_tanh(a0 * v_lin * np.tanh(dc["vid"][swing] / v_lin), dc["vod"][swing])
     if worst > 0.05:
         raise FitError(f"tanh leaves a {100 * worst:.1f}% error in the TIA output swing")
-    return {"a0": a0, "f_z": f_z, "f_q": f_q, "f_p": f_p, "f_p2": f_p2, "c_in": c_in, "v_sat": v_sat}
+    return {"a0": a0, "f_z": f_z, "f_q": f_q, "f_p": f_p, "f_p2": f_p2, "f_r": f_r, "c_in": c_in, "v_lin": v_lin,
+            "v_sat": v_sat}
 
 
 def fit_gm(folder, header, netlist):

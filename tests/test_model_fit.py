@@ -44,13 +44,14 @@ def test_rf_short_moves_zt_by_the_expected_amount():
 
 
 def test_parameter_figures_need_every_parameter():
-    params = {"a0": 100.0, "f_z": 2e4, "f_q": 4e4, "f_p": 2e5, "f_p2": 2e7, "v_sat": 1.5, "c_in": 2e-12, "r_f": 5e3, "c_f": 12.5e-12,
-              "c_h": 20e-12, "vcm": 0.5, "r_bias": 45e3, "tau_int": 3.5e-6, "gm": 92e-6, "i_max": 18e-6,
-              "n_gm": 5.0}
+    params = {"a0": 100.0, "f_z": 2e4, "f_q": 4e4, "f_p": 2e5, "f_p2": 2e7, "f_r": 6e7, "v_lin": 0.146, "v_sat": 1.5,
+              "c_in": 2e-12, "r_f": 5e3, "c_f": 12.5e-12, "c_h": 20e-12, "vcm": 0.5, "r_bias": 45e3, "tau_int": 3.5e-6,
+              "gm": 92e-6, "i_max": 18e-6, "n_gm": 5.0}
     figures = model.parameter_figures(params)
     assert figures["a0_db"] == pytest.approx(40.0)
     assert figures["c_f_pf"] == pytest.approx(12.5)
     assert figures["tau_int_us"] == pytest.approx(3.5)
+    assert figures["v_lin_mv"] == pytest.approx(146.0)
     del params["gm"]
     with pytest.raises(FitError):
         model.parameter_figures(params)
@@ -270,6 +271,72 @@ def test_shelf_fit_of_a_gain_without_step_has_equal_corners():
     assert a0 == pytest.approx(430.0, rel=1e-3)
     assert f_q / f_z == pytest.approx(1.0, rel=1e-2)
     assert worst < 1e-3
+
+
+def opamp_gain(freq, f_r):
+    return (300.0 * (1 + 1j * freq / 15e3) * (1 - 1j * freq / f_r)
+            / ((1 + 1j * freq / 33e3) * (1 + 1j * freq / 120e3) * (1 + 1j * freq / 40e6)))
+
+
+def test_opamp_fit_recovers_a_right_half_plane_zero():
+    freq = np.logspace(3, 7, 90)
+    a0, f_z, f_q, f_p, f_p2, f_r, worst = keihold_fit.fit_opamp(freq, opamp_gain(freq, 60e6))
+    assert a0 == pytest.approx(300.0, rel=1e-4)
+    assert (f_z, f_q, f_p) == pytest.approx((15e3, 33e3, 120e3), rel=1e-3)
+    assert (f_p2, f_r) == pytest.approx((40e6, 60e6), rel=1e-2)
+    assert worst < 1e-4
+
+
+def test_opamp_fit_does_not_take_a_left_half_plane_zero():
+    # a zero with its sign swapped leads in phase, which a right-half-plane zero and a pole cannot give
+    freq = np.logspace(3, 7, 90)
+    *_, f_r, worst = keihold_fit.fit_opamp(freq, opamp_gain(freq, -60e6))
+    assert f_r > 1e9
+    *_, worst = keihold_fit.fit_opamp(freq, opamp_gain(freq, -20e6))
+    assert worst > 0.02
+
+
+PAIR_I = 1e-4
+PAIR_V_LIN = 0.146
+
+
+def pair_sweep(v_lin=PAIR_V_LIN, span=0.095):
+    vid = np.linspace(-span, span, 191)
+    return vid, PAIR_I * np.tanh(vid / v_lin)
+
+
+def test_pair_range_of_known_tanh():
+    assert keihold_fit.pair_range(*pair_sweep()) == pytest.approx(PAIR_V_LIN, rel=1e-6)
+    assert keihold_fit.pair_range(*pair_sweep(2 * PAIR_V_LIN)) == pytest.approx(2 * PAIR_V_LIN, rel=1e-6)
+
+
+def test_pair_range_refuses_crossed_pins():
+    vid, ipair = pair_sweep()
+    with pytest.raises(FitError):
+        keihold_fit.pair_range(vid, -ipair)
+
+
+def test_pair_range_refuses_a_short_sweep():
+    with pytest.raises(FitError):
+        keihold_fit.pair_range(*pair_sweep(span=0.03))
+
+
+def test_pair_range_refuses_a_current_that_is_no_tanh():
+    vid, _ = pair_sweep()
+    with pytest.raises(FitError):
+        keihold_fit.pair_range(vid, PAIR_I * np.clip(vid / 0.02, -1, 1))
+
+
+def test_pair_range_refuses_missing_or_garbled_points():
+    vid, ipair = pair_sweep()
+    garbled = ipair.copy()
+    garbled[95] = np.nan
+    with pytest.raises(FitError):
+        keihold_fit.pair_range(vid, garbled)
+    with pytest.raises(FitError):
+        keihold_fit.pair_range(vid, ipair[:-1])
+    with pytest.raises(FitError):
+        keihold_fit.pair_range(vid, np.zeros_like(vid))
 
 
 def test_tanh_fit_recovers_known_swing():
