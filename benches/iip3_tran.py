@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Out-of-band IIP3 of the transistor core, held: tones at 10 and 19.9 MHz, IM3 read at 100 kHz."""
+"""Out-of-band IIP3 of the transistor core, held, and of the model fitted at the same corner: tones at 10 and 19.9 MHz,
+IM3 read at 100 kHz."""
 
 import math
 import os
@@ -134,6 +135,13 @@ def level_figures(time, vout, inband, tone_dbm):
     return {"tone_dbm": tone_dbm, "out1": out1, "out2": out2, "im3_out": im3, "im3_in_dbm": iip3.dbm(im3 / inband)}
 
 
+def model_error_db(model_dbm, transistor_dbm):
+    """Size of the model's IIP3 error in dB, whatever its sign."""
+    if not (math.isfinite(model_dbm) and math.isfinite(transistor_dbm)):
+        raise FitError("an IIP3 to compare is not a number")
+    return abs(model_dbm - transistor_dbm)
+
+
 def intercept(results):
     """IIP3 at the higher tone level and the IM3 slope between the two levels; a slope off 3 draws none."""
     if len(results) != 2:
@@ -162,6 +170,13 @@ def point(folder, header, netlist):
     return hp, hn, math.hypot(values["gain_re"], values["gain_im"]), values["vout_mv"]
 
 
+def model_level(folder, header, card, tone_dbm):
+    """One level of the model's two-tone run, the deck of the iip3 testbench."""
+    result = iip3.level(folder, header, card, tone_dbm)
+    result["tone_dbm"] = tone_dbm
+    return result
+
+
 def level(folder, header, netlist, tone_dbm, hp, hn, inband):
     name = f"tran_{abs(tone_dbm):g}dbm"
     deck = LEVEL_DECK.format(name=name, circuit=circuit(header, netlist, iip3.emf_peak(tone_dbm), held=True),
@@ -181,12 +196,22 @@ def main():
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
             raise FitError("SIGNOFF_DIR not set; the iip3_tran testbench runs under signoff")
-        hp, hn, inband, vout_mv = point(folder, header, netlist)
-        # one ngspice thread for each level, two at once
+        model_folder = os.path.join(folder, "model")
+        os.makedirs(model_folder, exist_ok=True)
+
+        # one ngspice thread for each run, two at once; the model's short levels go first
         with ThreadPoolExecutor(max_workers=2) as pool:
+            fitted = pool.submit(keihold_fit.fit, os.path.join(folder, "fit"))
+            hp, hn, inband, vout_mv = point(folder, header, netlist)
+            params = fitted.result()
+            card = keihold_fit.model_card(params)
+            model_runs = [pool.submit(model_level, model_folder, header, card, tone) for tone in TONES_DBM]
             runs = [pool.submit(level, folder, header, netlist, tone, hp, hn, inband) for tone in TONES_DBM]
+            model_results = [run.result() for run in model_runs]
             results = [run.result() for run in runs]
         iip3_value, im3_slope = intercept(results)
+        model_value, model_slope = intercept(model_results)
+        error_db = model_error_db(model_value, iip3_value)
     except (FitError, OSError) as error:
         print(f"iip3_tran: {error}", file=sys.stderr)
         return 1
@@ -204,6 +229,11 @@ def main():
     print(f"im3_slope = {im3_slope:.3f}")
     print(f"iip3_dbm = {iip3_value:.2f}")
     print(f"iip3_low_dbm = {iip3.iip3_dbm(low['tone_dbm'], low['im3_in_dbm']):.2f}")
+    print(f"model_v_lin_mv = {1e3 * params['v_lin']:.2f}")
+    print(f"model_im3_out_uv = {1e6 * max(model_results, key=lambda result: result['tone_dbm'])['im3_out']:.4f}")
+    print(f"model_im3_slope = {model_slope:.3f}")
+    print(f"model_iip3_dbm = {model_value:.2f}")
+    print(f"iip3_model_error_db = {error_db:.2f}")
     return 0
 
 

@@ -112,3 +112,26 @@ def test_intercept_needs_two_levels():
         iip3_tran.intercept([{"tone_dbm": -30.0, "im3_in_dbm": -90.0}])
     with pytest.raises(FitError):
         iip3_tran.intercept([{"tone_dbm": -30.0, "im3_in_dbm": -90.0}] * 2)
+
+
+# MODEL AGAINST TRANSISTORS
+@pytest.mark.parametrize("model_dbm, transistor_dbm", [(-4.4, -3.7), (-3.7, -4.4), (-5.0, 1.0)])
+def test_model_error_is_size_of_difference_either_order(model_dbm, transistor_dbm):
+    expected = abs(model_dbm - transistor_dbm)
+    assert iip3_tran.model_error_db(model_dbm, transistor_dbm) == pytest.approx(expected)
+    assert iip3_tran.model_error_db(transistor_dbm, model_dbm) == pytest.approx(expected)
+
+
+def test_model_error_of_known_cubics():
+    # cubics 2 and 4 give intercepts 10 log10(2) = 3.01 dB apart
+    model_value, _ = iip3_tran.intercept(levels(4.0))
+    transistor_value, _ = iip3_tran.intercept(levels(2.0))
+    assert iip3_tran.model_error_db(model_value, transistor_value) == pytest.approx(10 * math.log10(2), abs=0.05)
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf])
+def test_model_error_refuses_a_missing_figure(bad):
+    with pytest.raises(FitError):
+        iip3_tran.model_error_db(bad, -3.7)
+    with pytest.raises(FitError):
+        iip3_tran.model_error_db(-3.7, bad)
