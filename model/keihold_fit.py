@@ -68,8 +68,8 @@ xcfn2 outn inn cap_cmim w=64.5u l=64.5u
 coutp outp 0 1p
 coutn outn 0 1p
 rload outp outn 20k
-rintp outp vcm 350k
-rintn outn vcm 350k
+rintp outp vcm 175k
+rintn outn vcm 175k
 
 * zero-volt probes in the op-amp's input leads
 vprobep inp ainp dc 0
