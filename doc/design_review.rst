@@ -226,6 +226,38 @@ reviewers'. "Pending" means the covering test is listed in
      - ``stability_tia_cm`` row, on the extracted op-amp at the three corners. ``make corners`` does not run the
        stability testbench; one ``signoff sim`` of it at the crossing corner ss_1v08_85
        (commit a95e85b, extracted op-amp) gave 65.5 deg.
+   * - D28, D40
+     - high
+     - A start reset the integrator while C_H still held the last correction, so an unchanged restart pulled the hold
+       capacitors from 108.5 to 12.8 mV and stepped the output to -85 mV for about 15 us, and a restart in LOOP lost
+       the partial correction. Charging C_int from C_H would lose a third of it, and a floating C_int leaks.
+     - C_H is now the integrating capacitor, between the summing node and the gm gate, with R_int at 175 kOhm. In
+       hold and through the WAKE preset the integrator op-amp ties its inputs and outputs to vcm, so WAKE leaves the
+       correction alone and a restart resumes from it. An unchanged restart still moves the output by about 13 mV for
+       0.2 us as the switch closes, because the op-amp's output starts at vcm (design notes, the restart failure
+       note).
+     - ``restart`` testbench and its two rows of the project (excursion of an unchanged restart, cancellation time
+       of a changed one), and the start-up cancellation from C_H at the opposite full scale. Unmet rows stand in
+       ``signoff/pending`` with their figures.
+   * - D29
+     - medium
+     - Nothing checked the model's loop: with the correction's sign flipped the model still met model_agreement,
+       and the seq testbench began already cancelled.
+     - The model integrates on C_H with int_en and int_rst as ports. The model testbench runs one cancellation of a
+       10 mV source on the transistor core and on the model and compares the held correction and the loop's time
+       constant. The seq testbench starts the model from zero correction. The seq and model testbenches refuse a
+       library older than its sources.
+     - ``model_correction`` (within 3%) and ``model_loop_time`` (within 15%) rows of the project at the three
+       corners. With ``signoff sim`` of the model testbench (schematic cells, extracted op-amp) the errors were
+       0.26, 0.10 and 0.33% and 0.69, 0.17 and 2.09% at tt_1v20_27, ss_1v08_m40 and ff_1v32_85. The planted fault
+       ``tests/faults/flip_model_correction.patch`` must fail ``model_correction``.
+   * - D33
+     - medium
+     - 77% of the residual's variance came from the integrator's first-stage NMOS loads, 0.75 mV sigma in all.
+     - Returning C_H's summing plates to vcm in hold leaves (1 - 2*Rf*Gm), about 8%, of the integrator's offset at
+       the output, so the loads kept their size and their ff headroom. The input pair's comment now says so.
+     - ``residual_offset`` row. 64 samples at tt_1v20_27 (``signoff sim`` of the channel testbench with 64 samples
+       at commit 0763609, schematic cells, extracted op-amp): sigma 0.112 mV signed, worst 0.461 mV.
    * - D30
      - high
      - The out-of-band IIP3 row was met only on the model, whose only nonlinearity is a tanh at the output. On
