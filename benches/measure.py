@@ -329,6 +329,106 @@ def startup(folder):
     }
 
 
+# Starts of the restart testbench in their order: name, kind, the state the start finds the channel in, and the
+# v(intp, intn) that the integrator is forced to in WAKE. "first" and "changed" starts are
+# judged by their cancellation time, counted to the loop's last opening of the run, restarts included, and
+# "unchanged" starts by their excursion. The in-LOOP start is printed only, because its offset changed at the start
+# of the run that it interrupts.
+RESTART_CASES = (
+    ("a", "first", "idle", None),
+    ("b", "unchanged", "idle", None),
+    ("tm", "unchanged", "idle", None),
+    ("e", "unchanged", "test", None),
+    ("f_zero", "unchanged", "idle", 0.0),
+    ("f_full", "unchanged", "idle", -0.18),
+    ("c", "changed", "idle", None),
+    ("d", "changed", "idle", None),
+    ("d_loop", "in_loop", "loop", None),
+    ("g_p_step", "changed", "idle", None),
+    ("g_p", "unchanged", "idle", None),
+    ("g_m_step", "changed", "idle", None),
+    ("g_m", "unchanged", "idle", None),
+)
+HOLD_SETTLE_S = 2e-6     # output followed past the end of a run, for the step into hold
+FORCE_TOLERANCE_V = 20e-3
+
+
+def rising_edges(t, x, level):
+    above = x > level
+    index = np.nonzero(above[1:] & ~above[:-1])[0]
+    return [float(t[i] + (level - x[i]) * (t[i + 1] - t[i]) / (x[i + 1] - x[i])) for i in index]
+
+
+def falling_edges(t, x, level):
+    return rising_edges(t, -x, -level)
+
+
+def state_at(w, when, half):
+    """idle, loop or test (the integrator off while busy) at one time."""
+    busy, loop, int_en = (value_at(w["time"], w[name], when) > half for name in ("busy", "loop", "int_en"))
+    if not busy:
+        return "idle"
+    if loop:
+        return "loop"
+    return "busy" if int_en else "test"
+
+
+def forced_state(w, start, stop, half):
+    """Mean v(intp, intn) over the middle half of the forcing pulse between start and stop."""
+    t = w["time"]
+    on = edge_time(t, w["forced"], half, rising=True, after=start)
+    off = edge_time(t, w["forced"], half, rising=False, after=on)
+    if off > stop:
+        raise MeasureError(f"the integrator is still forced at {stop:g} s")
+    quarter = (off - on) / 4
+    return window_mean(t, w["vint"], on + quarter, off - quarter)
+
+
+def restart(folder):
+    w = load(os.path.join(folder, "restart.dat"), ["vd", "vhold", "vint", "start", "busy", "loop", "int_en",
+                                                  "forced", "supply"])
+    t, vd = w["time"], w["vd"]
+    supply = w["supply"][0]
+    half = supply / 2
+    starts = rising_edges(t, w["start"], half)
+    if len(starts) != len(RESTART_CASES):
+        raise MeasureError(f"{len(starts)} starts for {len(RESTART_CASES)} cases")
+    figures = {}
+    excursions, cancels = [], []
+    for index, (name, kind, found, forced) in enumerate(RESTART_CASES):
+        start = starts[index]
+        following = starts[index + 1] if index + 1 < len(starts) else float(t[-1])
+        state = state_at(w, start, half)
+        if state != found:
+            raise MeasureError(f"start {name} at {start:g} s finds the channel in {state}, not {found}")
+        done = edge_time(t, w["busy"], half, rising=False, after=start)
+        figures[f"{name}_held_mv"] = value_at(t, w["vhold"], start) * 1e3
+        if forced is not None:
+            state_v = forced_state(w, start, min(done, following), half)
+            if abs(state_v - forced) > FORCE_TOLERANCE_V:
+                raise MeasureError(f"start {name}: the integrator was forced to {state_v:g} V, not {forced:g} V")
+            figures[f"{name}_state_mv"] = state_v * 1e3
+        if kind in ("unchanged", "in_loop"):
+            stop = min(done + HOLD_SETTLE_S, following)
+            excursion = largest_change(t, vd, start, stop) * 1e3
+            figures[f"{name}_excursion_mv"] = excursion
+            if kind == "unchanged":
+                excursions.append(excursion)
+        else:
+            closing = edge_time(t, w["loop"], half, rising=True, after=start)
+            openings = [edge for edge in falling_edges(t, w["loop"], half) if closing < edge < done]
+            if not openings:
+                raise MeasureError(f"start {name}: the loop does not open before busy falls")
+            settled = cancel_time(t, vd, closing, openings[-1])
+            cancel = NOT_CANCELLED_US if settled is None else settled * 1e6
+            figures[f"{name}_cancel_us"] = cancel
+            if kind == "changed":
+                cancels.append(cancel)
+    figures["excursion_mv"] = max(excursions)
+    figures["cancel_us"] = max(cancels)
+    return figures
+
+
 NOISE_BLOCKS = (("gm_pa", ".xcore.xgm."), ("tia_pa", ".xcore.xtia."), ("rf_pa", ".xcore.xrf"))
 
 
@@ -437,7 +537,7 @@ def psrr(folder):
 
 
 BENCHES = {"channel": channel, "drift": drift, "flag": flag, "startup": startup, "noise": noise, "swing": swing,
-           "psrr": psrr}
+           "psrr": psrr, "restart": restart}
 
 
 def main(argv):

@@ -391,3 +391,136 @@ def test_vcm_glitch_takes_the_largest_excursion_of_either_sign(sign):
         + np.where((t > 6e-6) & (t < 7e-6), -sign * 0.03, 0.0)
     assert measure.vcm_glitch(t, vcm, 5e-6) == pytest.approx(sign * 0.1)
     assert measure.vcm_step(t, vcm, 5e-6) == pytest.approx(0.0, abs=1e-9)
+
+
+# RESTARTS
+RESTART_STARTS_US = (2.01, 62.01, 122.01, 177.51, 238.01, 298.01, 358.01, 418.01, 443.51, 504.01, 564.01, 624.01,
+                     684.01)
+TESTED_RUN = 2
+
+
+def sequencer_states(t, starts, tested):
+    """The sequencer's busy, loop and int_en for starts at the given times, a later start cutting a run short."""
+    events = []
+    for index, start in enumerate(starts):
+        run = [(1.5, "wake"), (5.5, "loop"), (53.5, "release")]
+        run += [(54.5, "test"), (59.5, "idle")] if index == tested else [(54.5, "done"), (55.0, "idle")]
+        cut = starts[index + 1] + 1.5e-6 if index + 1 < len(starts) else math.inf
+        events += [(start + delay * 1e-6, state) for delay, state in run if start + delay * 1e-6 < cut]
+    times = np.array([time for time, _ in events])
+    states = [state for _, state in events]
+    current = [states[i] if i >= 0 else "idle" for i in np.searchsorted(times, t, side="right") - 1]
+    level = {name: np.array([1.2 * (state in on) for state in current])
+             for name, on in (("busy", ("wake", "loop", "release", "test", "done")), ("loop", ("loop",)),
+                              ("int_en", ("wake", "loop", "release")))}
+    return level
+
+
+def restart_trace(bumps, decays, force_full=-0.18, starts_us=RESTART_STARTS_US, tested=TESTED_RUN):
+    """Hold at zero output with a bump of known height after each unchanged start, and an exponential decay from
+    each changed start's loop closing. bumps maps case names to mV, decays to (start mV, tau in us)."""
+    t = np.arange(0, 743e-6, 0.05e-6)
+    starts = [start * 1e-6 for start in starts_us]
+    columns = sequencer_states(t, starts, tested)
+    names = [name for name, *_ in measure.RESTART_CASES]
+    vd = np.zeros_like(t)
+    for name, height in bumps.items():
+        start = starts[names.index(name)]
+        vd[(t > start + 7e-6) & (t < start + 8e-6)] = height * 1e-3
+    for name, (level, tau) in decays.items():
+        index = names.index(name)
+        closing = starts[index] + 5.5e-6
+        # held at zero once the loop opens, or at the next start when a start in LOOP carries the run on
+        stop = closing + 48e-6
+        if measure.RESTART_CASES[index + 1][1] == "in_loop":
+            stop = starts[index + 2]
+        running = (t >= closing) & (t < stop)
+        vd[running] = level * 1e-3 * np.exp(-(t[running] - closing) / (tau * 1e-6))
+    start = np.zeros_like(t)
+    forced = np.zeros_like(t)
+    vint = np.full_like(t, 0.1)
+    for begin in starts:
+        start[(t > begin) & (t < begin + 1e-6)] = 1.2
+    for name, level in (("f_zero", 0.0), ("f_full", force_full)):
+        wake = starts[names.index(name)] + 1.5e-6
+        on = (t > wake) & (t < wake + 1e-6)
+        forced[on] = 1.2
+        vint[on] = level
+    vhold = np.where(t > 300e-6, 0.108, -0.05)
+    return {"time": t, "vd": vd, "vhold": vhold, "vint": vint, "start": start, "forced": forced,
+            "supply": np.full_like(t, 1.2), **columns}
+
+
+RESTART_BUMPS = {"b": 3.0, "tm": -4.0, "e": 2.0, "f_zero": 1.0, "f_full": -7.0, "g_p": 5.0, "g_m": -6.0}
+RESTART_DECAYS = {"a": (-100, 10.0), "c": (-200, 3.5), "d": (200, 8.0), "g_p_step": (50, 3.5),
+                  "g_m_step": (-300, 4.0)}
+
+
+def test_restart_figures_from_known_waveform(tmp_path):
+    write(tmp_path / "restart.dat", restart_trace(RESTART_BUMPS, RESTART_DECAYS))
+    figures = measure.restart(str(tmp_path))
+    for name, height in RESTART_BUMPS.items():
+        assert figures[f"{name}_excursion_mv"] == pytest.approx(abs(height), rel=1e-6)
+    assert figures["c_cancel_us"] == pytest.approx(3.5 * math.log(40), rel=1e-2)
+    assert figures["g_p_step_cancel_us"] == pytest.approx(3.5 * math.log(10), rel=1e-2)
+    assert figures["g_m_step_cancel_us"] == pytest.approx(4.0 * math.log(60), rel=1e-2)
+    # d's cancellation runs on through the start in LOOP
+    assert figures["d_cancel_us"] == pytest.approx(8.0 * math.log(40), rel=1e-2)
+    assert figures["d_loop_excursion_mv"] == pytest.approx(200 * math.exp(-20 / 8), rel=1e-2)
+    assert figures["a_cancel_us"] == pytest.approx(10.0 * math.log(20), rel=1e-2)
+    assert figures["f_full_state_mv"] == pytest.approx(-180, rel=1e-6)
+    assert figures["f_zero_state_mv"] == pytest.approx(0, abs=1e-6)
+    assert figures["b_held_mv"] == pytest.approx(-50)
+    assert figures["g_p_held_mv"] == pytest.approx(108)
+    # worst unchanged and changed starts, the first cancellation and the in-LOOP start left out
+    assert figures["excursion_mv"] == pytest.approx(7.0, rel=1e-6)
+    assert figures["cancel_us"] == pytest.approx(8.0 * math.log(40), rel=1e-2)
+
+
+def test_restart_worst_in_the_other_order(tmp_path):
+    bumps = dict(RESTART_BUMPS, b=-7.5, f_full=2.0)
+    decays = dict(RESTART_DECAYS, c=(-200, 9.0), d=(200, 3.5))
+    write(tmp_path / "restart.dat", restart_trace(bumps, decays))
+    figures = measure.restart(str(tmp_path))
+    assert figures["excursion_mv"] == pytest.approx(7.5, rel=1e-6)
+    assert figures["cancel_us"] == pytest.approx(9.0 * math.log(40), rel=1e-2)
+
+
+def test_restart_unsettled_change_reads_not_cancelled(tmp_path):
+    decays = dict(RESTART_DECAYS, g_m_step=(-300, 40.0))
+    write(tmp_path / "restart.dat", restart_trace(RESTART_BUMPS, decays))
+    figures = measure.restart(str(tmp_path))
+    assert figures["g_m_step_cancel_us"] == measure.NOT_CANCELLED_US
+    assert figures["cancel_us"] == measure.NOT_CANCELLED_US
+
+
+def test_restart_force_short_of_full_scale_fails(tmp_path):
+    write(tmp_path / "restart.dat", restart_trace(RESTART_BUMPS, RESTART_DECAYS, force_full=-0.09))
+    with pytest.raises(measure.MeasureError, match="forced"):
+        measure.restart(str(tmp_path))
+
+
+def test_restart_missing_start_fails(tmp_path):
+    write(tmp_path / "restart.dat", restart_trace({}, {}, starts_us=RESTART_STARTS_US[:-1]))
+    with pytest.raises(measure.MeasureError, match="starts"):
+        measure.restart(str(tmp_path))
+
+
+def test_restart_start_in_the_wrong_state_fails(tmp_path):
+    # with no window test the fourth start finds the channel idle, not in TEST
+    write(tmp_path / "restart.dat", restart_trace(RESTART_BUMPS, RESTART_DECAYS, tested=None))
+    with pytest.raises(measure.MeasureError, match="not test"):
+        measure.restart(str(tmp_path))
+
+
+def test_restart_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.restart(str(tmp_path))
+    trace = restart_trace(RESTART_BUMPS, RESTART_DECAYS)
+    del trace["forced"]
+    write(tmp_path / "restart.dat", trace)
+    with pytest.raises(measure.MeasureError):
+        measure.restart(str(tmp_path))
+    (tmp_path / "restart.dat").write_text("time vd\n0 0\n1e-6 nan\n2e-6 0\n")
+    with pytest.raises(measure.MeasureError):
+        measure.restart(str(tmp_path))
