@@ -12,6 +12,7 @@ NOT_CANCELLED_US = 1000.0  # printed when the output never settles inside the ba
 NOT_SETTLED_US = 1000.0    # printed when a start-up settles away from the common-mode reference, or never
 START_BAND_V = 5e-3        # settling band of the start-up figures
 START_CM_ERROR_V = 10e-3   # largest distance of the settled output common mode from v(vcm)
+WAKE_WINDOW_S = 6e-6       # integrator followed from the reset's release
 BLOCKS = ("ref", "bias", "tia", "int", "sw", "gm", "cmp")  # the bench current, then the probes of keihold_core
 SWING_FREQUENCY = 100e3
 SWING_SETTLE_PERIODS = 1   # periods left out after each amplitude step
@@ -291,11 +292,13 @@ def tester(folder):
 
 
 def startup(folder):
-    """Supply ramp from 0 at t = 0, then an integrator wake from hold.
+    """Supply ramp from 0 at t = 0, then an integrator wake from hold, and beside it a second core's first
+    cancellation, which must begin with the held correction of the sign opposite to the one it ends with.
 
     A settled level that is not the common-mode reference (a latched or starved circuit) reads NOT_SETTLED_US.
     """
-    w = load(os.path.join(folder, "startup.dat"), ["vcmo", "vcm", "intp", "intn", "int_en", "int_rst", "supply"])
+    w = load(os.path.join(folder, "startup.dat"), ["vcmo", "vcm", "intp", "intn", "int_en", "int_rst", "supply",
+                                                  "vd2", "vhold2", "loop2"])
     t = w["time"]
     half = w["supply"][-1] / 2
     enable = edge_time(t, w["int_en"], half, rising=True)
@@ -311,8 +314,9 @@ def startup(folder):
     if power_up is None or abs(power_error) > START_CM_ERROR_V:
         power_up = NOT_SETTLED_US * 1e-6
 
-    # Settled to the end of the run, with the common mode at vcm and no difference left.
-    after = t >= release
+    # Settled by the end of the wake window, with the common mode at vcm and no difference left.
+    value_at(t, w["intp"], release + WAKE_WINDOW_S)
+    after = (t >= release) & (t <= release + WAKE_WINDOW_S)
     intp, intn = w["intp"][after], w["intn"][after]
     wake_error = max(abs((intp[-1] + intn[-1]) / 2 - w["vcm"][after][-1]) / START_CM_ERROR_V,
                      abs(intp[-1] - intn[-1]) / START_BAND_V)
@@ -320,12 +324,25 @@ def startup(folder):
     wake = float(t[after][outside[-1] + 1] - release) if outside.size else 0.0
     if wake_error > 1 or (outside.size and outside[-1] == intp.size - 1):
         wake = NOT_SETTLED_US * 1e-6
+
+    # first cancellation
+    closing = edge_time(t, w["loop2"], half, rising=True)
+    opening = edge_time(t, w["loop2"], half, rising=False, after=closing)
+    held_start = value_at(t, w["vhold2"], closing)
+    held_end = value_at(t, w["vhold2"], opening)
+    if held_start * held_end >= 0:
+        raise MeasureError(f"the first cancellation runs from {held_start:g} V to {held_end:g} V of held "
+                           "correction, not across zero")
+    settled = cancel_time(t, w["vd2"], closing, opening)
     return {
         "power_up_us": power_up * 1e6,
         "int_wake_us": wake * 1e6,
         "vcmo_error_mv": power_error * 1e3,
-        "int_cm_error_mv": float((intp[-1] + intn[-1]) / 2 - w["vcm"][-1]) * 1e3,
+        "int_cm_error_mv": float((intp[-1] + intn[-1]) / 2 - w["vcm"][after][-1]) * 1e3,
         "int_difference_mv": float(intp[-1] - intn[-1]) * 1e3,
+        "cancel_us": NOT_CANCELLED_US if settled is None else settled * 1e6,
+        "cancel_held_start_mv": held_start * 1e3,
+        "cancel_held_end_mv": held_end * 1e3,
     }
 
 

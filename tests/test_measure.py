@@ -231,9 +231,11 @@ def test_flag_run_without_strobe_fails(tmp_path):
 
 
 # START-UP
-def startup_trace(vcmo=None, intp=None, intn=None, vcm=0.5):
-    """Supply ramp, output common mode settling at vcm with 2 us, integrator wake at 30 us and release at 34 us."""
-    t = np.arange(0, 40e-6, 0.01e-6)
+def startup_trace(vcmo=None, intp=None, intn=None, vcm=0.5, first=(-250, 4.0), held=(-0.18, 0.11)):
+    """Supply ramp, output common mode settling at vcm with 2 us, integrator wake at 30 us and release at 34 us.
+    The second core's loop runs from 34 to 82 us, its output decaying from first = (mV, tau in us) and its held
+    correction moving from one value of held to the other."""
+    t = np.arange(0, 86e-6, 0.01e-6)
     if vcmo is None:
         vcmo = vcm * (1 - np.exp(-t / 2e-6))
     after = t > 34e-6
@@ -241,9 +243,13 @@ def startup_trace(vcmo=None, intp=None, intn=None, vcm=0.5):
         intp = np.where(after, vcm + 0.1 * np.exp(-(t - 34e-6) / 0.5e-6), vcm + 0.1)
     if intn is None:
         intn = np.where(after, vcm - 0.1 * np.exp(-(t - 34e-6) / 1e-6), vcm - 0.1)
+    loop2 = (t > 34e-6) & (t < 82e-6)
+    level, tau = first
+    vd2 = np.where(t > 34e-6, level * 1e-3 * np.exp(-(t - 34e-6) / (tau * 1e-6)), level * 1e-3)
+    vhold2 = np.where(t > 40e-6, held[1], held[0])
     return {"time": t, "vcmo": vcmo, "vcm": np.full_like(t, vcm), "intp": intp, "intn": intn,
             "int_en": np.where(t > 30e-6, 1.2, 0.0), "int_rst": np.where((t > 30e-6) & ~after, 1.2, 0.0),
-            "supply": np.full_like(t, 1.2)}
+            "supply": np.full_like(t, 1.2), "vd2": vd2, "vhold2": vhold2, "loop2": np.where(loop2, 1.2, 0.0)}
 
 
 def test_startup_times(tmp_path):
@@ -252,6 +258,39 @@ def test_startup_times(tmp_path):
     assert figures["power_up_us"] == pytest.approx(2 * math.log(100), rel=0.01)
     # the slower output settles to within 5 mV of its value at the end of the run
     assert figures["int_wake_us"] == pytest.approx(math.log(0.1 / (5e-3 + 0.1 * math.exp(-6))), rel=0.01)
+
+
+@pytest.mark.parametrize("level, tau", [(-250, 4.0), (250, 8.0)])
+def test_startup_first_cancellation_time(tmp_path, level, tau):
+    write(tmp_path / "startup.dat", startup_trace(first=(level, tau)))
+    figures = measure.startup(str(tmp_path))
+    assert figures["cancel_us"] == pytest.approx(tau * math.log(50), rel=1e-2)
+    assert figures["cancel_held_start_mv"] == pytest.approx(-180)
+    assert figures["cancel_held_end_mv"] == pytest.approx(110)
+
+
+def test_startup_first_cancellation_unsettled_reads_not_cancelled(tmp_path):
+    write(tmp_path / "startup.dat", startup_trace(first=(-250, 30.0)))
+    assert measure.startup(str(tmp_path))["cancel_us"] == measure.NOT_CANCELLED_US
+
+
+@pytest.mark.parametrize("held", [(0.11, 0.11), (-0.18, -0.02)])
+def test_startup_first_cancellation_without_opposite_start_fails(tmp_path, held):
+    write(tmp_path / "startup.dat", startup_trace(held=held))
+    with pytest.raises(measure.MeasureError, match="across zero"):
+        measure.startup(str(tmp_path))
+
+
+def test_startup_first_cancellation_without_loop_fails(tmp_path):
+    trace = startup_trace()
+    trace["loop2"] = np.zeros_like(trace["time"])
+    write(tmp_path / "startup.dat", trace)
+    with pytest.raises(measure.MeasureError):
+        measure.startup(str(tmp_path))
+    del trace["loop2"]
+    write(tmp_path / "startup.dat", trace)
+    with pytest.raises(measure.MeasureError):
+        measure.startup(str(tmp_path))
 
 
 def test_startup_latched_outputs_fail(tmp_path):
