@@ -352,19 +352,19 @@ def startup(folder):
 # "unchanged" starts by their excursion. The in-LOOP start is printed only, because its offset changed at the start
 # of the run that it interrupts.
 RESTART_CASES = (
-    ("a", "first", "idle", None),
-    ("b", "unchanged", "idle", None),
-    ("tm", "unchanged", "idle", None),
-    ("e", "unchanged", "test", None),
-    ("f_zero", "unchanged", "idle", 0.0),
-    ("f_full", "unchanged", "idle", -0.18),
-    ("c", "changed", "idle", None),
-    ("d", "changed", "idle", None),
-    ("d_loop", "in_loop", "loop", None),
-    ("g_p_step", "changed", "idle", None),
-    ("g_p", "unchanged", "idle", None),
-    ("g_m_step", "changed", "idle", None),
-    ("g_m", "unchanged", "idle", None),
+    ("first", "first", "idle", None),
+    ("from_hold", "unchanged", "idle", None),
+    ("tested", "unchanged", "idle", None),
+    ("in_test", "unchanged", "test", None),
+    ("forced_zero", "unchanged", "idle", 0.0),
+    ("forced_full", "unchanged", "idle", -0.18),
+    ("step_m10", "changed", "idle", None),
+    ("step_p10", "changed", "idle", None),
+    ("in_loop", "in_loop", "loop", None),
+    ("step_p15", "changed", "idle", None),
+    ("held_p15", "unchanged", "idle", None),
+    ("step_m15", "changed", "idle", None),
+    ("held_m15", "unchanged", "idle", None),
 )
 HOLD_SETTLE_S = 2e-6     # output followed past the end of a run, for the step into hold
 FORCE_TOLERANCE_V = 20e-3

@@ -26,20 +26,20 @@ vrst rst_n 0 pwl(0 0 1.3u 0 1.301u {vdd})
 
 * START
 * One source a start, in series, each high for two clock periods from just after a rising edge. WAKE begins
-* 1.5 us after the start's edge and LOOP 5.5 us after it.
-vstart01 start s01 pulse(0 {vdd} 2.01u 1n 1n 1u 1)      $ a: cancellation from zero correction
-vstart02 s01 s02 pulse(0 {vdd} 62.01u 1n 1n 1u 1)     $ b: offset unchanged
-vstart03 s02 s03 pulse(0 {vdd} 122.01u 1n 1n 1u 1)    $ offset unchanged, with the window test
-vstart04 s03 s04 pulse(0 {vdd} 177.51u 1n 1n 1u 1)    $ e: in TEST, 1 us in
-vstart05 s04 s05 pulse(0 {vdd} 238.01u 1n 1n 1u 1)    $ f: integrator forced to zero in WAKE
-vstart06 s05 s06 pulse(0 {vdd} 298.01u 1n 1n 1u 1)    $ f: integrator forced to the opposite full scale
-vstart07 s06 s07 pulse(0 {vdd} 358.01u 1n 1n 1u 1)    $ c: offset stepped to -10 mV
-vstart08 s07 s08 pulse(0 {vdd} 418.01u 1n 1n 1u 1)    $ d: offset stepped back to +10 mV
-vstart09 s08 s09 pulse(0 {vdd} 443.51u 1n 1n 1u 1)    $ d: 20 us into LOOP
-vstart10 s09 s10 pulse(0 {vdd} 504.01u 1n 1n 1u 1)    $ g: offset stepped to +15 mV
-vstart11 s10 s11 pulse(0 {vdd} 564.01u 1n 1n 1u 1)    $ g: held at +15 uA, offset unchanged
-vstart12 s11 s12 pulse(0 {vdd} 624.01u 1n 1n 1u 1)    $ g: offset stepped to -15 mV
-vstart13 s12 0 pulse(0 {vdd} 684.01u 1n 1n 1u 1)      $ g: held at -15 uA, offset unchanged
+* 1.5 us after the start's edge and LOOP 5.5 us after it. The names are those of the figures.
+vstart01 start s01 pulse(0 {vdd} 2.01u 1n 1n 1u 1)    $ first: cancellation from zero correction
+vstart02 s01 s02 pulse(0 {vdd} 62.01u 1n 1n 1u 1)   $ from_hold: offset unchanged
+vstart03 s02 s03 pulse(0 {vdd} 122.01u 1n 1n 1u 1)  $ tested: offset unchanged, with the window test
+vstart04 s03 s04 pulse(0 {vdd} 177.51u 1n 1n 1u 1)  $ in_test: 1 us into TEST
+vstart05 s04 s05 pulse(0 {vdd} 238.01u 1n 1n 1u 1)  $ forced_zero: integrator shorted in WAKE
+vstart06 s05 s06 pulse(0 {vdd} 298.01u 1n 1n 1u 1)  $ forced_full: integrator at the opposite full scale
+vstart07 s06 s07 pulse(0 {vdd} 358.01u 1n 1n 1u 1)  $ step_m10: offset stepped to -10 mV
+vstart08 s07 s08 pulse(0 {vdd} 418.01u 1n 1n 1u 1)  $ step_p10: offset stepped back to +10 mV
+vstart09 s08 s09 pulse(0 {vdd} 443.51u 1n 1n 1u 1)  $ in_loop: 20 us into LOOP
+vstart10 s09 s10 pulse(0 {vdd} 504.01u 1n 1n 1u 1)  $ step_p15: offset stepped to +15 mV
+vstart11 s10 s11 pulse(0 {vdd} 564.01u 1n 1n 1u 1)  $ held_p15: held at +15 uA, offset unchanged
+vstart12 s11 s12 pulse(0 {vdd} 624.01u 1n 1n 1u 1)  $ step_m15: offset stepped to -15 mV
+vstart13 s12 0 pulse(0 {vdd} 684.01u 1n 1n 1u 1)    $ held_m15: held at -15 uA, offset unchanged
 
 * TEST MODE
 * tm rises with the third start and falls one cycle after busy rises, so that run goes through TEST

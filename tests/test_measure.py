@@ -480,7 +480,7 @@ def restart_trace(bumps, decays, force_full=-0.18, starts_us=RESTART_STARTS_US, 
     vint = np.full_like(t, 0.1)
     for begin in starts:
         start[(t > begin) & (t < begin + 1e-6)] = 1.2
-    for name, level in (("f_zero", 0.0), ("f_full", force_full)):
+    for name, level in (("forced_zero", 0.0), ("forced_full", force_full)):
         wake = starts[names.index(name)] + 1.5e-6
         on = (t > wake) & (t < wake + 1e-6)
         forced[on] = 1.2
@@ -490,9 +490,10 @@ def restart_trace(bumps, decays, force_full=-0.18, starts_us=RESTART_STARTS_US, 
             "supply": np.full_like(t, 1.2), **columns}
 
 
-RESTART_BUMPS = {"b": 3.0, "tm": -4.0, "e": 2.0, "f_zero": 1.0, "f_full": -7.0, "g_p": 5.0, "g_m": -6.0}
-RESTART_DECAYS = {"a": (-100, 10.0), "c": (-200, 3.5), "d": (200, 8.0), "g_p_step": (50, 3.5),
-                  "g_m_step": (-300, 4.0)}
+RESTART_BUMPS = {"from_hold": 3.0, "tested": -4.0, "in_test": 2.0, "forced_zero": 1.0, "forced_full": -7.0,
+                 "held_p15": 5.0, "held_m15": -6.0}
+RESTART_DECAYS = {"first": (-100, 10.0), "step_m10": (-200, 3.5), "step_p10": (200, 8.0), "step_p15": (50, 3.5),
+                  "step_m15": (-300, 4.0)}
 
 
 def test_restart_figures_from_known_waveform(tmp_path):
@@ -500,25 +501,25 @@ def test_restart_figures_from_known_waveform(tmp_path):
     figures = measure.restart(str(tmp_path))
     for name, height in RESTART_BUMPS.items():
         assert figures[f"{name}_excursion_mv"] == pytest.approx(abs(height), rel=1e-6)
-    assert figures["c_cancel_us"] == pytest.approx(3.5 * math.log(40), rel=1e-2)
-    assert figures["g_p_step_cancel_us"] == pytest.approx(3.5 * math.log(10), rel=1e-2)
-    assert figures["g_m_step_cancel_us"] == pytest.approx(4.0 * math.log(60), rel=1e-2)
-    # d's cancellation runs on through the start in LOOP
-    assert figures["d_cancel_us"] == pytest.approx(8.0 * math.log(40), rel=1e-2)
-    assert figures["d_loop_excursion_mv"] == pytest.approx(200 * math.exp(-20 / 8), rel=1e-2)
-    assert figures["a_cancel_us"] == pytest.approx(10.0 * math.log(20), rel=1e-2)
-    assert figures["f_full_state_mv"] == pytest.approx(-180, rel=1e-6)
-    assert figures["f_zero_state_mv"] == pytest.approx(0, abs=1e-6)
-    assert figures["b_held_mv"] == pytest.approx(-50)
-    assert figures["g_p_held_mv"] == pytest.approx(108)
+    assert figures["step_m10_cancel_us"] == pytest.approx(3.5 * math.log(40), rel=1e-2)
+    assert figures["step_p15_cancel_us"] == pytest.approx(3.5 * math.log(10), rel=1e-2)
+    assert figures["step_m15_cancel_us"] == pytest.approx(4.0 * math.log(60), rel=1e-2)
+    # the cancellation after the step to +10 mV runs on through the start in LOOP
+    assert figures["step_p10_cancel_us"] == pytest.approx(8.0 * math.log(40), rel=1e-2)
+    assert figures["in_loop_excursion_mv"] == pytest.approx(200 * math.exp(-20 / 8), rel=1e-2)
+    assert figures["first_cancel_us"] == pytest.approx(10.0 * math.log(20), rel=1e-2)
+    assert figures["forced_full_state_mv"] == pytest.approx(-180, rel=1e-6)
+    assert figures["forced_zero_state_mv"] == pytest.approx(0, abs=1e-6)
+    assert figures["from_hold_held_mv"] == pytest.approx(-50)
+    assert figures["held_p15_held_mv"] == pytest.approx(108)
     # worst unchanged and changed starts, the first cancellation and the in-LOOP start left out
     assert figures["excursion_mv"] == pytest.approx(7.0, rel=1e-6)
     assert figures["cancel_us"] == pytest.approx(8.0 * math.log(40), rel=1e-2)
 
 
 def test_restart_worst_in_the_other_order(tmp_path):
-    bumps = dict(RESTART_BUMPS, b=-7.5, f_full=2.0)
-    decays = dict(RESTART_DECAYS, c=(-200, 9.0), d=(200, 3.5))
+    bumps = dict(RESTART_BUMPS, from_hold=-7.5, forced_full=2.0)
+    decays = dict(RESTART_DECAYS, step_m10=(-200, 9.0), step_p10=(200, 3.5))
     write(tmp_path / "restart.dat", restart_trace(bumps, decays))
     figures = measure.restart(str(tmp_path))
     assert figures["excursion_mv"] == pytest.approx(7.5, rel=1e-6)
@@ -526,10 +527,10 @@ def test_restart_worst_in_the_other_order(tmp_path):
 
 
 def test_restart_unsettled_change_reads_not_cancelled(tmp_path):
-    decays = dict(RESTART_DECAYS, g_m_step=(-300, 40.0))
+    decays = dict(RESTART_DECAYS, step_m15=(-300, 40.0))
     write(tmp_path / "restart.dat", restart_trace(RESTART_BUMPS, decays))
     figures = measure.restart(str(tmp_path))
-    assert figures["g_m_step_cancel_us"] == measure.NOT_CANCELLED_US
+    assert figures["step_m15_cancel_us"] == measure.NOT_CANCELLED_US
     assert figures["cancel_us"] == measure.NOT_CANCELLED_US
 
 
