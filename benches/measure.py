@@ -12,6 +12,7 @@ NOT_CANCELLED_US = 1000.0  # printed when the output never settles inside the ba
 NOT_SETTLED_US = 1000.0    # printed when a start-up settles away from the common-mode reference, or never
 START_BAND_V = 5e-3        # settling band of the start-up figures
 START_CM_ERROR_V = 10e-3   # largest distance of the settled output common mode from v(vcm)
+WAKE_WINDOW_S = 6e-6       # integrator followed from the reset's release
 BLOCKS = ("ref", "bias", "tia", "int", "sw", "gm", "cmp")  # the bench current, then the probes of keihold_core
 SWING_FREQUENCY = 100e3
 SWING_SETTLE_PERIODS = 1   # periods left out after each amplitude step
@@ -291,11 +292,13 @@ def tester(folder):
 
 
 def startup(folder):
-    """Supply ramp from 0 at t = 0, then an integrator wake from hold.
+    """Supply ramp from 0 at t = 0, then an integrator wake from hold, and beside it a second core's first
+    cancellation, which must begin with the held correction of the sign opposite to the one it ends with.
 
     A settled level that is not the common-mode reference (a latched or starved circuit) reads NOT_SETTLED_US.
     """
-    w = load(os.path.join(folder, "startup.dat"), ["vcmo", "vcm", "intp", "intn", "int_en", "int_rst", "supply"])
+    w = load(os.path.join(folder, "startup.dat"), ["vcmo", "vcm", "intp", "intn", "int_en", "int_rst", "supply",
+                                                  "vd2", "vhold2", "loop2"])
     t = w["time"]
     half = w["supply"][-1] / 2
     enable = edge_time(t, w["int_en"], half, rising=True)
@@ -311,8 +314,9 @@ def startup(folder):
     if power_up is None or abs(power_error) > START_CM_ERROR_V:
         power_up = NOT_SETTLED_US * 1e-6
 
-    # Settled to the end of the run, with the common mode at vcm and no difference left.
-    after = t >= release
+    # Settled by the end of the wake window, with the common mode at vcm and no difference left.
+    value_at(t, w["intp"], release + WAKE_WINDOW_S)
+    after = (t >= release) & (t <= release + WAKE_WINDOW_S)
     intp, intn = w["intp"][after], w["intn"][after]
     wake_error = max(abs((intp[-1] + intn[-1]) / 2 - w["vcm"][after][-1]) / START_CM_ERROR_V,
                      abs(intp[-1] - intn[-1]) / START_BAND_V)
@@ -320,13 +324,126 @@ def startup(folder):
     wake = float(t[after][outside[-1] + 1] - release) if outside.size else 0.0
     if wake_error > 1 or (outside.size and outside[-1] == intp.size - 1):
         wake = NOT_SETTLED_US * 1e-6
+
+    # first cancellation
+    closing = edge_time(t, w["loop2"], half, rising=True)
+    opening = edge_time(t, w["loop2"], half, rising=False, after=closing)
+    held_start = value_at(t, w["vhold2"], closing)
+    held_end = value_at(t, w["vhold2"], opening)
+    if held_start * held_end >= 0:
+        raise MeasureError(f"the first cancellation runs from {held_start:g} V to {held_end:g} V of held "
+                           "correction, not across zero")
+    settled = cancel_time(t, w["vd2"], closing, opening)
     return {
         "power_up_us": power_up * 1e6,
         "int_wake_us": wake * 1e6,
         "vcmo_error_mv": power_error * 1e3,
-        "int_cm_error_mv": float((intp[-1] + intn[-1]) / 2 - w["vcm"][-1]) * 1e3,
+        "int_cm_error_mv": float((intp[-1] + intn[-1]) / 2 - w["vcm"][after][-1]) * 1e3,
         "int_difference_mv": float(intp[-1] - intn[-1]) * 1e3,
+        "cancel_us": NOT_CANCELLED_US if settled is None else settled * 1e6,
+        "cancel_held_start_mv": held_start * 1e3,
+        "cancel_held_end_mv": held_end * 1e3,
     }
+
+
+# Starts of the restart testbench in their order: name, kind, the state the start finds the channel in, and the
+# v(intp, intn) that the integrator is forced to in WAKE. "first" and "changed" starts are
+# judged by their cancellation time, counted to the loop's last opening of the run, restarts included, and
+# "unchanged" starts by their excursion. The in-LOOP start is printed only, because its offset changed at the start
+# of the run that it interrupts.
+RESTART_CASES = (
+    ("first", "first", "idle", None),
+    ("from_hold", "unchanged", "idle", None),
+    ("tested", "unchanged", "idle", None),
+    ("in_test", "unchanged", "test", None),
+    ("forced_zero", "unchanged", "idle", 0.0),
+    ("forced_full", "unchanged", "idle", -0.18),
+    ("step_m10", "changed", "idle", None),
+    ("step_p10", "changed", "idle", None),
+    ("in_loop", "in_loop", "loop", None),
+    ("step_p15", "changed", "idle", None),
+    ("held_p15", "unchanged", "idle", None),
+    ("step_m15", "changed", "idle", None),
+    ("held_m15", "unchanged", "idle", None),
+)
+HOLD_SETTLE_S = 2e-6     # output followed past the end of a run, for the step into hold
+FORCE_TOLERANCE_V = 20e-3
+
+
+def rising_edges(t, x, level):
+    above = x > level
+    index = np.nonzero(above[1:] & ~above[:-1])[0]
+    return [float(t[i] + (level - x[i]) * (t[i + 1] - t[i]) / (x[i + 1] - x[i])) for i in index]
+
+
+def falling_edges(t, x, level):
+    return rising_edges(t, -x, -level)
+
+
+def state_at(w, when, half):
+    """idle, loop or test (the integrator off while busy) at one time."""
+    busy, loop, int_en = (value_at(w["time"], w[name], when) > half for name in ("busy", "loop", "int_en"))
+    if not busy:
+        return "idle"
+    if loop:
+        return "loop"
+    return "busy" if int_en else "test"
+
+
+def forced_state(w, start, stop, half):
+    """Mean v(intp, intn) over the middle half of the forcing pulse between start and stop."""
+    t = w["time"]
+    on = edge_time(t, w["forced"], half, rising=True, after=start)
+    off = edge_time(t, w["forced"], half, rising=False, after=on)
+    if off > stop:
+        raise MeasureError(f"the integrator is still forced at {stop:g} s")
+    quarter = (off - on) / 4
+    return window_mean(t, w["vint"], on + quarter, off - quarter)
+
+
+def restart(folder):
+    w = load(os.path.join(folder, "restart.dat"), ["vd", "vhold", "vint", "start", "busy", "loop", "int_en",
+                                                  "forced", "supply"])
+    t, vd = w["time"], w["vd"]
+    supply = w["supply"][0]
+    half = supply / 2
+    starts = rising_edges(t, w["start"], half)
+    if len(starts) != len(RESTART_CASES):
+        raise MeasureError(f"{len(starts)} starts for {len(RESTART_CASES)} cases")
+    figures = {}
+    excursions, cancels = [], []
+    for index, (name, kind, found, forced) in enumerate(RESTART_CASES):
+        start = starts[index]
+        following = starts[index + 1] if index + 1 < len(starts) else float(t[-1])
+        state = state_at(w, start, half)
+        if state != found:
+            raise MeasureError(f"start {name} at {start:g} s finds the channel in {state}, not {found}")
+        done = edge_time(t, w["busy"], half, rising=False, after=start)
+        figures[f"{name}_held_mv"] = value_at(t, w["vhold"], start) * 1e3
+        if forced is not None:
+            state_v = forced_state(w, start, min(done, following), half)
+            if abs(state_v - forced) > FORCE_TOLERANCE_V:
+                raise MeasureError(f"start {name}: the integrator was forced to {state_v:g} V, not {forced:g} V")
+            figures[f"{name}_state_mv"] = state_v * 1e3
+        if kind in ("unchanged", "in_loop"):
+            stop = min(done + HOLD_SETTLE_S, following)
+            excursion = largest_change(t, vd, start, stop) * 1e3
+            figures[f"{name}_excursion_mv"] = excursion
+            if kind == "unchanged":
+                excursions.append(excursion)
+        else:
+            closing = edge_time(t, w["loop"], half, rising=True, after=start)
+            openings = [edge for edge in falling_edges(t, w["loop"], half) if closing < edge < done]
+            if not openings:
+                raise MeasureError(f"start {name}: the loop does not open before busy falls")
+            settled = cancel_time(t, vd, closing, openings[-1])
+            cancel = NOT_CANCELLED_US if settled is None else settled * 1e6
+            figures[f"{name}_cancel_us"] = cancel
+            if kind == "changed":
+                cancels.append(cancel)
+    figures["excursion_mv"] = max(excursions)
+    figures["cancel_us"] = max(cancels)
+    return figures
 
 
 NOISE_BLOCKS = (("gm_pa", ".xcore.xgm."), ("tia_pa", ".xcore.xtia."), ("rf_pa", ".xcore.xrf"))
@@ -437,7 +554,7 @@ def psrr(folder):
 
 
 BENCHES = {"channel": channel, "drift": drift, "flag": flag, "startup": startup, "noise": noise, "swing": swing,
-           "psrr": psrr}
+           "psrr": psrr, "restart": restart}
 
 
 def main(argv):
