@@ -123,10 +123,20 @@ Returning the summing plates to vcm at the end of a run also moves the held volt
 so the held output keeps (1 - 2*Rf*Gm) of that offset, about 8%, instead of all of it. The channel testbench at
 tt_1v20_27 (``signoff sim`` at commit 2115fb2, schematic cells, extracted TIA op-amp) gave a residual of 0.047 mV
 and 0.063 mV sigma over its 8 samples, where the previous integrator gave 0.65 to 0.71 mV (``make mismatch`` at
-commit 82b079e). The integrator's loads were
-therefore left at 16/4 um, which keeps their ff headroom as it was. The tie is a transmission gate of about 300 Ohm,
-because its thermal noise reaches the gm gates through C_H. The noise testbench's remainder term rose to 0.29
-pA/rtHz and the total at tt_1v20_27 reads 2.31 pA/rtHz (same commit).
+commit 82b079e). The integrator's loads were therefore left at 16/4 um, which keeps their ff headroom as it was.
+The tie is a transmission gate of about 300 Ohm, because its thermal noise reaches the gm gates through C_H. The
+noise testbench's remainder term rose to 0.29 pA/rtHz and the total at tt_1v20_27 reads 2.31 pA/rtHz (same commit).
+
+Over 64 mismatch samples at tt_1v20_27 (``signoff sim`` of the channel testbench with 64 samples at commit 0763609,
+the circuit of 2115fb2) the signed residual had a sigma of 0.112 mV and its worst sample was -0.461 mV.
+
+The restart testbench runs the whole channel with the sequencer through a cancellation of the 10 mV source, unchanged
+starts from hold, from TEST and with the integrator's output forced to zero and to the opposite full scale, changed
+starts (to -10 mV, and one 20 us into LOOP), and cancellations at +15 and -15 uA each followed by an unchanged start.
+At tt_1v20_27 (``signoff sim`` while the testbench was written, at no commit) every changed restart cancelled within 25.6 us, but every
+unchanged one moved the output by 12.3 to 13.0 mV, and 18.0 mV at +-15 uA, against 10 (the failure note below).
+The start-up testbench cancels from C_H at the opposite full scale (-180 mV against +109 needed) in 15.4 us at
+tt_1v20_27, 16.8 us at ss_1v08_m40 and 13.8 us at ff_1v32_85 (``signoff sim``, same way).
 
 Verilog-A model
 ---------------
@@ -140,10 +150,23 @@ model against the transistor core with the extracted TIA op-amp) gave zt_error_d
 one Rf unit gave 1.32 dB at tt_1v20_27 on a patched copy. The iip3 testbench on the model gave 19.66, 11.95 and
 18.24 dBm, with IM3 slopes of 3.01 to 3.07.
 
-The model carries the op-amp's whole nonlinearity in its output stage, fitted from a DC sweep up to 0.4 V, and not
-the input pair's, which the transistor two-tone run above shows to be the larger. The integrator's a_int and the switch's g_on, g_off and v_slope are set, not
-fitted. The model has no gate leakage, supply current, int_en or int_rst, and its integrator keeps integrating in
-hold behind the open switch.
+The op-amp's input pair is a tanh of the input voltage, with its linear range v_lin fitted from the leaf cell's pair
+current with the first stage pinned, and a right-half-plane zero carries the op-amp's phase up to the out-of-band
+tones. The output keeps its own tanh for the swing. With both, iip3_tran prints the transistor and the model IIP3
+from one run: -3.75 and -4.35 dBm at tt_1v20_27, -3.16 and -3.86 dBm at ss_1v08_m40, both slopes 2.93 to 3.01
+(``signoff sim`` at commit 50cb5be). The specification's model IIP3 row therefore now reads about -4.6 dBm where it
+read 12 to 20.
+
+The integrator integrates on C_H like the circuit, with int_en and int_rst as ports. Off or preset, its output is
+at vcm and the summing nodes are tied to vcm through about 300 Ohm, so the preset leaves the correction alone.
+tau_int is fitted on the whole R_int and C_H of the kit's units. The model testbench runs one cancellation of the
+10 mV source on the transistor core and on the model, with the sequencer's timing from piecewise-linear sources, and
+compares the held correction and the loop's time constant, read from three equally spaced points of the decay.
+``signoff sim`` of the model testbench (at commit 513e784 for tt_1v20_27, the same code before a rebase for the
+other two) gave 108.67 against 108.95 mV and 3.736 against 3.710 us at tt_1v20_27, with errors of 0.10 and 0.17%
+at ss_1v08_m40 and 0.33 and 2.09% at ff_1v32_85. The model's held testbenches hold with the integrator off and no
+source offset, because a DC operating point cannot keep charge on C_H. a_int and the switch's g_on, g_off and
+v_slope are set, not fitted, and the model has no gate leakage or supply current.
 
 Sequencer testbench
 -------------------
