@@ -154,7 +154,7 @@ The op-amp's input pair is a tanh of the input voltage, with its linear range v_
 current with the first stage pinned, and a right-half-plane zero carries the op-amp's phase up to the out-of-band
 tones. The output keeps its own tanh for the swing. With both, iip3_tran prints the transistor and the model IIP3
 from one run: -3.75 and -4.35 dBm at tt_1v20_27, -3.16 and -3.86 dBm at ss_1v08_m40, both slopes 2.93 to 3.01
-(``signoff sim`` at commit 50cb5be). The specification's model IIP3 row therefore now reads about -4.6 dBm where it
+(``signoff sim`` while the model was refitted, at no commit). The specification's model IIP3 row therefore now reads about -4.6 dBm where it
 read 12 to 20.
 
 The integrator integrates on C_H like the circuit, with int_en and int_rst as ports. Off or preset, its output is
