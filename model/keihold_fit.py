@@ -26,7 +26,7 @@ IBIAS_A = 10e-6
 POLE_BAND_HZ = (1e3, 10e6)    # op-amp gain fitted up to the lower out-of-band tone
 SWING_FIT_V = 0.4             # largest |v(outp, outn)| in the output-swing fit, the cubic region
 PAIR_SWEEP_V = 0.1            # source sweep of the input pair's deck, about +-95 mV across the pair
-PAIR_FIT_V = 0.05             # largest |v(inn, inp)| in the input pair's fit, both tones' peak at -30 dBm
+PAIR_FIT_V = 0.05             # largest |v(inn, inp)| in the input pair's fit, about both tones' peak at -30 dBm
 TAU_BAND_HZ = (5e3, 50e3)     # integrating region of the integrator
 CIN_HZ = 10e6                 # input capacitance read where the out-of-band tones sit
 GM_FIT_V = 0.5                # largest |v(hp, hn)| in the transconductor fit
@@ -110,7 +110,8 @@ wrdata tia_dc.txt vod vid
 
 # The first stage's outputs are pinned at their quiescent level, so the sweep reaches tens of millivolts across the
 # input pair without railing x1, and the pins take the pair's differential current. The 1 TOhm shunts let the
-# pinned operating point converge without the transient fallback.
+# pinned operating point converge without the transient fallback. A netlist without the x1p and x1n names leaves
+# each pin on a node of its own, and the fit then refuses the zero current.
 PAIR_DECK = """fit tia_opamp input pair
 {circuit}
 .option rshunt=1e12
