@@ -153,9 +153,10 @@ one Rf unit gave 1.32 dB at tt_1v20_27 on a patched copy. The iip3 testbench on 
 The op-amp's input pair is a tanh of the input voltage, with its linear range v_lin fitted from the leaf cell's pair
 current with the first stage pinned, and a right-half-plane zero carries the op-amp's phase up to the out-of-band
 tones. The output keeps its own tanh for the swing. With both, iip3_tran prints the transistor and the model IIP3
-from one run: -3.75 and -4.35 dBm at tt_1v20_27, -3.16 and -3.86 dBm at ss_1v08_m40, both slopes 2.93 to 3.01
-(``signoff sim`` while the model was refitted, at no commit). The specification's model IIP3 row therefore now reads about -4.6 dBm where it
-read 12 to 20.
+from one run: -3.75 and -4.36 dBm at tt_1v20_27, -3.16 and -3.87 dBm at ss_1v08_m40, -4.38 and -4.96 dBm at
+ff_1v32_85, differences of 0.61, 0.71 and 0.57 dB, slopes 2.93 to 3.01 (``signoff sim`` of iip3_tran at commit
+90be13a). The iip3 testbench on the model read -4.60, -4.37 and -5.24 dBm with slopes 3.08 to 3.17 (same commit),
+so the specification's model IIP3 row now reads what the transistors give, where it read 12 to 20 dBm.
 
 The integrator integrates on C_H like the circuit, with int_en and int_rst as ports. Off or preset, its output is
 at vcm and the summing nodes are tied to vcm through about 300 Ohm, so the preset leaves the correction alone.

@@ -272,12 +272,12 @@ reviewers'. "Pending" means the covering test is listed in
        corners, ``signoff run --only spec`` at commit 5229fc1, extracted op-amp). The design notes give the figures.
        The model's nonlinearity now sits where the transistors' is, as a tanh of the input pair's voltage with its
        scale fitted from the leaf cell's pair current at the same corner, so the specification's model IIP3 row
-       reads what the model gives, about -4.6 dBm at tt_1v20_27 (``signoff sim`` of iip3 while the model was refitted, at no commit), and
+       reads what the model gives, -4.60, -4.37 and -5.24 dBm at tt_1v20_27, ss_1v08_m40 and ff_1v32_85 (``signoff sim`` of iip3 at commit 90be13a), and
        stands unmet in ``signoff/pending``.
      - ``oob_iip3_transistor`` stretch row of the project at the three corners, listed unmet in
        ``signoff/pending``. ``oob_iip3_model_agreement`` row of the project (model against transistors within 3 dB,
-       both from one iip3_tran run): 0.61 dB at tt_1v20_27 and 0.70 dB at ss_1v08_m40 (``signoff sim`` while the
-       model was refitted, at no commit). Tests with a known cubic, gain referral and slope checks in ``tests/test_iip3_tran.py``.
+       both from one iip3_tran run): 0.61, 0.71 and 0.57 dB at the three corners (``signoff sim`` at commit
+       90be13a). Tests with a known cubic, gain referral and slope checks in ``tests/test_iip3_tran.py``.
    * - D31, D41
      - high
      - The class-A output stage gave 14 dB at ss_1v08_m40 while its PMOS loads carried the same current and gave
