@@ -339,7 +339,9 @@ Unchanged restart stepped the output as the loop closed
    which must stay far above its 8 MHz crossover. The candidates are to leave the op-amp's output stage off and its
    output untied through WAKE with the switch closed, so that the output node charges to hp while the summing plates
    are still tied (about 2% of v(hp, hn) shared), or to isolate the gm gates for the first cycle of LOOP. Neither
-   was built yet, and the restart excursion row stands in ``signoff/pending`` with its figure.
+   was built yet, and the restart excursion row stands in ``signoff/pending`` with its figure. The first of them,
+   tried at no commit with the switch closed through WAKE and the output stage off, read 87 mV for an unchanged
+   restart at tt_1v20_27 (129 mV at +-15 uA), so the untied output did not stay at hp, and it was not kept.
 
 Mismatch sweep on the final circuit
    ``make mismatch`` at commit 82b079e (extracted class-AB TIA op-amp, 64 samples at tt_1v20_27 and 32 at ss_1v08_m40
