@@ -48,11 +48,11 @@ vtm tm 0 pulse(0 {vdd} 122.01u 1n 1n 2u 1)
 xdut inp inn outp outn ibias clk rst_n start tm flag busy vdd 0 keihold
 
 * FORCED INTEGRATOR STATE
-* For 1 us from the start of WAKE the op-amp outputs are shorted together, and in the next run held at -180 mV, the
-* correction of -15 uA against the +10 uA held. The forcing paths float, so that no current of theirs flows through
-* the output ties into vcm.
-vforce0 force0 0 pulse(0 {vdd} 239.51u 1n 1n 1u 1)
-vforce1 force1 0 pulse(0 {vdd} 299.51u 1n 1n 1u 1)
+* At the start of WAKE the op-amp outputs are shorted together for 100 ns, and in a later run held at -180 mV, the
+* correction of -15 uA against the +10 uA held. The forcing paths float, and the force is brief, because the output
+* ties carry its current into vcm. Held for 1 us, it pulled vcm to 0.29 V at ff_1v32_85.
+vforce0 force0 0 pulse(0 {vdd} 239.51u 1n 1n 100n 1)
+vforce1 force1 0 pulse(0 {vdd} 299.51u 1n 1n 100n 1)
 sforce0 xdut.intp xdut.intn force0 0 force
 sforce1 xdut.intp full force1 0 force
 vfull full xdut.intn dc -180m
