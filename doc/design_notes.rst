@@ -56,14 +56,21 @@ layout and the other blocks as schematics.
   with its load is 61 MHz normal and 129 MHz high at tt_1v20_27 (normal with the narrow modes' section on; ``signoff
   sim`` of the stability testbench at commit 5229fc1, extracted).
 
-The rows this op-amp sets read as follows. The hold current is 0.74 to 0.84 mA over the three corners, of which
-the op-amp draws 654 to 749 uA. The loop gain at 100 kHz is 32.4 to 33.6 dB and the DC gain 53.4 to 54.4 dB. The
-margins are 90.0 deg differential, 47.2 deg common mode, 50.1 deg in the narrowest mode and 52.7 deg in the
-widest, each at its worst corner; the common-mode margin was 65.2 deg with all 4.6 pF of Miller capacitance in the
-default mode, and it falls with the Miller capacitance because the CMFB acts through the same second stage. The
-output swing is at least 0.78 V peak at 1 dB compression. The PSRR is 94.3 dB at worst with no mismatch and 45.1 dB
-at worst over 24 mismatch samples, and the output common mode ripples at -4.2 to -6.7 dB of the supply. The input
-noise is 2.53 pA/rtHz at worst, of which the op-amp gives 0.87. The power-up settles in 12.0 to 15.7 us.
+The rows this op-amp sets read as follows. The hold current is 0.74 to 0.84 mA over the three corners, of which the
+op-amp draws 654 to 749 uA. The loop gain at 100 kHz is 32.4 to 33.6 dB and the DC gain 53.4 to 54.4 dB. The margins
+are 90.0 deg differential with the channel's 500 Ohm source per side, 47.2 deg common mode, 50.1 deg in the
+narrowest mode and 52.7 deg in the widest, each at its worst corner; the common-mode margin was 65.2 deg with all
+4.6 pF of Miller capacitance in the default mode, and it falls with the Miller capacitance because the CMFB acts
+through the same second stage. With the 2 pF source alone the default mode's differential margin is much smaller,
+because without the 500 Ohm the feedback factor near crossover rises toward Cf/(Cf + 2 pF), and it is not given
+here. The output swing is at least 0.78 V peak at 1 dB compression. With no held correction (no source offset) the
+PSRR is 94.3 dB at worst with no mismatch and 45.1 dB at worst over 24 mismatch samples, and the output common mode
+ripples at -4.2 to -6.7 dB of the supply. The input noise is 2.53 pA/rtHz at worst, of which the op-amp gives 0.87.
+The power-up settles in 12.0 to 15.7 us.
+
+With a held correction the differential rejection is far lower, and it falls as the correction grows. The held gm
+gates follow the supply in common mode, with vcm, and the gm pair, unbalanced by the correction, turns that
+common-mode move into a differential correction current. No testbench measures it, so it is not given here.
 
 The transistor two-tone testbench (``signoff sim`` of iip3_tran at commit 898c5f4, previous op-amp, and at commit
 d6203e1, the class-AB op-amp with 4.6 pF) reads the out-of-band IIP3 from -36 and -42 dBm tones, where the IM3
@@ -137,6 +144,15 @@ At tt_1v20_27 (``signoff sim`` while the testbench was written, at no commit) ev
 unchanged one moved the output by 12.3 to 13.0 mV, and 18.0 mV at +-15 uA, against 10 (the failure note below).
 The start-up testbench cancels from C_H at the opposite full scale (-180 mV against +109 needed) in 15.4 us at
 tt_1v20_27, 16.8 us at ss_1v08_m40 and 13.8 us at ff_1v32_85 (``signoff sim``, same way).
+
+An offset beyond the +-15 uA range is cancelled only as far as the loop reaches. The gm pair saturates while the
+integrator keeps driving C_H, so the held correction winds up to the end of its travel. When the next offset has the
+same sign and lies inside the range, the gm pair stays saturated while the held voltage travels back, so the output
+error, and with it the integrator's drive, stays at what the saturated current leaves over the new offset. The held
+voltage then moves slowly over its long travel, and the cancellation can outlast the 48 us loop (it failed at
+ff_1v32_85). A second start completes it. An offset of the opposite sign drives the integrator hard from the start
+and recovers within the loop. No requirement is missed, because power-up leaves the held nodes near their
+equilibrium and every offset within the range cancels. No testbench starts from a correction beyond the range.
 
 Verilog-A model
 ---------------

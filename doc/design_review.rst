@@ -338,3 +338,9 @@ reviewers'. "Pending" means the covering test is listed in
        ideal, because the bandwidth array is not built yet.
      - ``pm_tia_wide`` (52.7 deg at worst) and ``pm_tia_narrow`` (50.1 deg at worst) rows of the project at the
        three corners, ``signoff run --only spec`` at commit 5229fc1.
+   * - none
+     - unrated
+     - Documents stated supply rejection and the TIA margin beyond their testbenches' conditions, were silent on
+       offsets beyond the range, and misworded the load.
+     - Conditions and the wind-up stated in the documents, circuit unchanged.
+     - no test

@@ -26,6 +26,8 @@ GDS = os.path.join(ROOT, "build", "gds", "tia_opamp.gds")
 CORNERS = ("tt_1v20_27", "ss_1v08_m40", "ff_1v32_85")
 FLAG_CASES = ("p5mv", "m5mv", "p25mv", "m25mv")
 WINDOW_MV = 15.0   # the ladder's nominal thresholds at 80 dBOhm
+# locked rows whose testbench holds a narrower condition than the row's words
+BENCH_CONDITIONS = {"stability_tia": "500 Ohm source per side"}
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
@@ -181,6 +183,12 @@ def limit_text(row):
     return f"at most {row['max']:g}{unit}"
 
 
+def conditions_text(row, corners):
+    extra = BENCH_CONDITIONS.get(row["name"])
+    about = f"{row['about']}, {extra}" if extra else row["about"]
+    return f"{about}; {corner_text(row, corners)}"
+
+
 def corner_text(row, corners):
     names = row.get("corners", corners)
     text = "every corner" if set(names) == set(corners) else ", ".join(names)
@@ -304,7 +312,7 @@ def results_table(rows, entries, pending, corners):
         key = f"keihold:spec:{row['name']}"
         if not values:
             status = "not measured" + (" (open item)" if key in pending else "")
-            lines.append(f"| {row['name']} | {row['about']}; {corner_text(row, corners)} | {limit_text(row)} | "
+            lines.append(f"| {row['name']} | {conditions_text(row, corners)} | {limit_text(row)} | "
                          f"| | {origin(row)} | {status} |")
             continue
         value, where = worst(values, row.get("min"), row.get("max"))
@@ -319,7 +327,7 @@ def results_table(rows, entries, pending, corners):
         else:
             status = "unmet"
         unit = f" {row['unit']}" if row.get("unit") else ""
-        lines.append(f"| {row['name']} | {row['about']}; {corner_text(row, corners)} | {limit_text(row)} | "
+        lines.append(f"| {row['name']} | {conditions_text(row, corners)} | {limit_text(row)} | "
                      f"{value:.4g}{unit} | {where} | {origin(row)} | {status} |")
     return lines
 
@@ -398,7 +406,7 @@ The subcircuit `keihold` in `cells/keihold.sp` has its pins in this order.
 | Pin | Direction | Requirement |
 |---|---|---|
 | inp, inn | analog in | signal current, virtual ground at the input VCM below |
-| outp, outn | analog out | differential output at the output VCM below, 20 kOhm and 1 pF per side of load in every testbench |
+| outp, outn | analog out | differential output at the output VCM below, loaded in every testbench by 20 kOhm across the outputs and 1 pF from each output to ground |
 | ibias | analog in | 10 uA into the pin from a current source to vdd |
 | clk | digital in | 2 MHz |
 | rst_n | digital in | asynchronous, low forces IDLE with every output low |
@@ -433,10 +441,13 @@ strobed once, and flag is registered. From the start edge to busy falling a run 
 {run_tm_us:.1f} us with it (the sequencer testbench, Verilog-A model with the RTL through d_cosim).
 
 The correction range is +-15 uA of differential input current, about 1.5 times the 10 uA that a 10 mV source
-offset drives through 500 Ohm per side. The window comparator's thresholds are +-15 mV times Zt/10 kOhm at the
-output, because its ladder copies the rppd unit of Rf. The tester's OFFSET forces OFFSET/10 kOhm of differential
-input current 1 us after the switch opens, which is OFFSET at the output at 80 dBOhm, so a forced 5 mV passes and a
-forced 25 mV fails at every rppd corner.
+offset drives through 500 Ohm per side. An offset beyond the range leaves the held correction at the end of its
+travel. The next cancellation of an offset of the same sign can then fail to settle within the 48 us loop (it failed
+at ff_1v32_85), and a second start completes it. No testbench starts from a correction beyond the range.
+
+The window comparator's thresholds are +-15 mV times Zt/10 kOhm at the output, because its ladder copies the rppd
+unit of Rf. The tester's OFFSET forces OFFSET/10 kOhm of differential input current 1 us after the switch opens,
+which is OFFSET at the output at 80 dBOhm, so a forced 5 mV passes and a forced 25 mV fails at every rppd corner.
 
 The common mode in hold, from the ac testbench of the same run:
 
@@ -458,9 +469,15 @@ Conditions of the rows:
 - The noise row's source is 2 pF per side alone, so the op-amp's noise gain is that of Cf and the source
   capacitance. With 500 Ohm per side, as in the channel, the op-amp's noise gain would be 11 at low frequency.
   The figure is a .noise estimate in the held state, because ngspice has no periodic noise analysis.
-- The ac, noise and stability testbenches make the held state by an operating point with the loop closed, then tie
+- The ac and noise testbenches make the held state by an operating point with the loop closed, then tie
   the hold nodes to the voltages found through 10 MOhm testbench resistors.
 - The hold current is the mean supply current over 4 us of hold in the channel transient.
+- The psrr testbench holds no correction. Its source has no offset, and the held nodes sit at vcm. With a held
+  correction, such as the 10 uA of the 10 mV source, the differential rejection is far lower and falls as the
+  correction grows. It is not given here.
+- The stability testbench measures the TIA's differential margin on the core in LOOP, with the channel's source of
+  500 Ohm and 2 pF per side. With the 2 pF source alone, the noise row's source and that of a current-output mixer,
+  the margin of the default mode is much smaller. It is not given here.
 
 ## Curves
 

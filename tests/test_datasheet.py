@@ -99,6 +99,15 @@ def test_limit_text():
     assert datasheet.limit_text({"min": 45, "unit": "deg"}) == "at least 45 deg"
 
 
+def test_conditions_name_the_testbench_source_of_the_tia_margin():
+    corners = ["tt_1v20_27", "ss_1v08_m40", "ff_1v32_85"]
+    rows = {row["name"]: row for row in datasheet.load_rows()}
+    assert datasheet.conditions_text(rows["stability_tia"], corners) == \
+        "Phase margin, TIA differential loop, 500 Ohm source per side; every corner"
+    assert datasheet.conditions_text({"name": "drift", "about": "Drift", "corners": ["ff_1v32_85"]}, corners) == \
+        "Drift; ff_1v32_85"
+
+
 def test_pending_keys(tmp_path):
     path = tmp_path / "pending"
     path.write_text("keihold:spec:tia_gain_dc   unmet after three attempts\nstretch_bandwidth  stretch\n")

@@ -44,11 +44,16 @@ xch inp inn outp outn ibias clk rst_n start tm flag busy vdd 0 keihold
 | busy | digital out | high while a cancellation runs |
 | vdd, vss | supply | 1.08 V to 1.32 V, -40 C to 85 C |
 
-Logic inputs switch at 0.45 and 0.55 of vdd, and logic outputs swing from 0 to vdd. vcm is set by the bias block
-and moves with the corner. In the held state it was 0.30 V at ss_1v08_m40, 0.48 V at tt_1v20_27 and 0.68 V at
-ff_1v32_85 at the outputs, and within 4 mV of that at the inputs (`signoff sim` of the ac testbench at commit
-9c83272, with the earlier class-A TIA op-amp extracted; vcm comes from the bias cell, which has not changed since). The datasheet gives it from the run that made the datasheet. The correction range is +-15 uA of differential input current, 1.5 times the
-10 uA that the 10 mV source offset of the testbenches drives through 500 Ohm per side.
+Logic inputs switch at 0.45 and 0.55 of vdd, and logic outputs swing from 0 to vdd. vcm is set by the bias block and
+moves with the corner. In the held state it was 0.30 V at ss_1v08_m40, 0.48 V at tt_1v20_27 and 0.68 V at ff_1v32_85
+at the outputs, and within 4 mV of that at the inputs (`signoff sim` of the ac testbench at commit 9c83272, with the
+earlier class-A TIA op-amp extracted; vcm comes from the bias cell, which has not changed since). The datasheet
+gives it from the run that made the datasheet.
+
+The correction range is +-15 uA of differential input current, 1.5 times the 10 uA that the 10 mV source offset of
+the testbenches drives through 500 Ohm per side. An offset beyond the range leaves the held correction at the end of
+its travel. The next cancellation of an offset of the same sign can then fail to settle within the 48 us loop (it
+failed at ff_1v32_85), and a second start completes it. No testbench starts from a correction beyond the range.
 
 The sequencer acts on start at the third rising clock edge after it rises, 1.0 to 1.5 us later. It then spends
 4 us on integrator wake and reset, 48 us with the loop closed, 1 us while the integrator still drives the open
@@ -84,7 +89,7 @@ layout fault caught. The drawn TIA op-amp measures 347.1 by 313.9 um (108,950 um
 | Test flag, +-5 mV passes and +-25 mV fails | as stated | as stated in all 24 runs of each | every corner |
 | Supply current in hold, typical and every corner | at most 0.9 mA | 0.793 mA; 0.838 mA | tt_1v20_27; ff_1v32_85 |
 | Bandwidth (stretch) | 2.0 to 3.2 MHz | 1.67 MHz, unmet (up to 2.30) | ss_1v08_m40 |
-| Phase margin: TIA, TIA CM (every CMFB path broken) | at least 45 deg | 90.0, 47.2 deg | ss_1v08_m40, ff_1v32_85 |
+| Phase margin: TIA with 500 Ohm source per side, TIA CM (every CMFB path broken) | at least 45 deg | 90.0, 47.2 deg | ss_1v08_m40, ff_1v32_85 |
 | Phase margin, TIA alone with Cf 2 pF (high bias) and 42 pF (narrow section on) | at least 45 deg | 52.7, 50.1 deg | ff_1v32_85, ss_1v08_m40 |
 | Phase margin: integrator, integrator CM, gm CM | at least 45 deg | 87.0, 58.4, 72.0 deg | ff, ff, ss |
 | Phase margin, offset cancellation loop | at least 60 deg | 88.8 deg | ss_1v08_m40 |
@@ -93,8 +98,8 @@ layout fault caught. The drawn TIA op-amp measures 347.1 by 313.9 um (108,950 um
 | TIA op-amp gain at DC in the circuit | at least 60 dB | 53.4 dB, unmet | ss_1v08_m40 |
 | TIA loop gain at 100 kHz | at least 30 dB | 32.4 dB | ss_1v08_m40 |
 | Output swing at 1 dB compression, 100 kHz | at least 0.4 V peak | 0.78 V | ss_1v08_m40 |
-| Supply rejection, differential, no mismatch | at least 60 dB | 94.3 dB | ff_1v32_85 |
-| Supply rejection, differential, each mismatch sample | at least 40 dB | 45.1 dB | ss_1v08_m40, sample 6 |
+| Supply rejection, differential, no held correction (no source offset), no mismatch | at least 60 dB | 94.3 dB | ff_1v32_85 |
+| Supply rejection, differential, no held correction (no source offset), each mismatch sample | at least 40 dB | 45.1 dB | ss_1v08_m40, sample 6 |
 | Output common mode over supply ripple | at most 0 dB | -4.2 dB | ff_1v32_85 |
 | Model against the transistor core, Zt at 100 kHz | at most 0.5 dB | 0.0008 dB | ss_1v08_m40 |
 | Out-of-band IIP3 on the model (stretch) | at least 9 dBm | not measured (IM3 slope off 3) at two corners; 12.45 dBm | tt_1v20_27, ff_1v32_85; ss_1v08_m40 |
@@ -103,6 +108,12 @@ layout fault caught. The drawn TIA op-amp measures 347.1 by 313.9 um (108,950 um
 | Sequencer reset test in Icarus, unknown outputs (RTL and gates) | 0 | 0 | one run |
 | Sequencer flow: routing violations, setup and hold slack | 0, at least 0 ns | 0, 397.9 ns, 0.064 ns | slow and fast Liberty |
 | Sequencer outputs not driven from a flop in the routed netlist | 0 | 0 | one run |
+
+The supply rejection rows hold no correction, because the psrr testbench has no source offset and sets the held
+nodes to vcm. With a held correction, such as the 10 uA of the 10 mV source, the differential rejection is far lower
+and falls as the correction grows. It is not given here. The TIA's differential margin is measured with the
+channel's 500 Ohm per side. With the 2 pF source alone, the margin of the default mode is much smaller, and it is not
+given here.
 
 The TIA op-amp's DC gain row is unmet after four recorded attempts, each written up in `doc/attempts/` and named by
 the row's `out_of_reach`, and it stays open. The design notes give the causes of the unmet rows.

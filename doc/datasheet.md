@@ -15,7 +15,7 @@ The subcircuit `keihold` in `cells/keihold.sp` has its pins in this order.
 | Pin | Direction | Requirement |
 |---|---|---|
 | inp, inn | analog in | signal current, virtual ground at the input VCM below |
-| outp, outn | analog out | differential output at the output VCM below, 20 kOhm and 1 pF per side of load in every testbench |
+| outp, outn | analog out | differential output at the output VCM below, loaded in every testbench by 20 kOhm across the outputs and 1 pF from each output to ground |
 | ibias | analog in | 10 uA into the pin from a current source to vdd |
 | clk | digital in | 2 MHz |
 | rst_n | digital in | asynchronous, low forces IDLE with every output low |
@@ -50,10 +50,13 @@ strobed once, and flag is registered. From the start edge to busy falling a run 
 59.5 us with it (the sequencer testbench, Verilog-A model with the RTL through d_cosim).
 
 The correction range is +-15 uA of differential input current, about 1.5 times the 10 uA that a 10 mV source
-offset drives through 500 Ohm per side. The window comparator's thresholds are +-15 mV times Zt/10 kOhm at the
-output, because its ladder copies the rppd unit of Rf. The tester's OFFSET forces OFFSET/10 kOhm of differential
-input current 1 us after the switch opens, which is OFFSET at the output at 80 dBOhm, so a forced 5 mV passes and a
-forced 25 mV fails at every rppd corner.
+offset drives through 500 Ohm per side. An offset beyond the range leaves the held correction at the end of its
+travel. The next cancellation of an offset of the same sign can then fail to settle within the 48 us loop (it failed
+at ff_1v32_85), and a second start completes it. No testbench starts from a correction beyond the range.
+
+The window comparator's thresholds are +-15 mV times Zt/10 kOhm at the output, because its ladder copies the rppd
+unit of Rf. The tester's OFFSET forces OFFSET/10 kOhm of differential input current 1 us after the switch opens,
+which is OFFSET at the output at 80 dBOhm, so a forced 5 mV passes and a forced 25 mV fails at every rppd corner.
 
 The common mode in hold, from the ac testbench of the same run:
 
@@ -85,7 +88,7 @@ them. Open rows are on the open-items list below.
 | bandwidth | -3 dB bandwidth, loop held; every corner | 2 to 3.2 MHz | 1.671 MHz | ss_1v08_m40 | transistors | unmet (stretch, gates nothing) |
 | oob_iip3 | Out-of-band IIP3, tones at 10 and 19.9 MHz from 500 ohm per side, on the model; every corner | at least 9 dBm | | | model | not measured |
 | model_agreement | Verilog-A model against transistors, transimpedance at 100 kHz; every corner | at most 0.5 dB | 0.0008 dB | ss_1v08_m40 | model against transistors | met |
-| stability_tia | Phase margin, TIA differential loop; every corner | at least 45 deg | 89.97 deg | ss_1v08_m40 | transistors | met |
+| stability_tia | Phase margin, TIA differential loop, 500 Ohm source per side; every corner | at least 45 deg | 89.97 deg | ss_1v08_m40 | transistors | met |
 | stability_tia_cm | Phase margin, TIA common-mode loop; every corner | at least 45 deg | 47.18 deg | ff_1v32_85 | transistors | met |
 | stability_int | Phase margin, integrator differential loop; every corner | at least 45 deg | 87.04 deg | ff_1v32_85 | transistors | met |
 | stability_int_cm | Phase margin, integrator common-mode loop; every corner | at least 45 deg | 58.43 deg | ff_1v32_85 | transistors | met |
@@ -109,8 +112,8 @@ them. Open rows are on the open-items list below.
 | outputs_from_flops | Sequencer outputs to the core not driven straight from a flop in the routed netlist, one port buffer allowed; tt_1v20_27 | at most 0 | 0 | tt_1v20_27 | logic | met |
 | headroom | Smallest Vds - Vdsat of every biased device, loop running and held, correction 10 uA and +-15 uA; every corner | at least 50 mV | 59.7 mV | ff_1v32_85 | transistors | met |
 | output_swing | Differential output fundamental at 1 dB compression of Zt, 100 kHz, loop held; every corner | at least 0.4 V | 0.7761 V | ss_1v08_m40 | transistors | met |
-| psrr_dm | Supply ripple over differential output at 100 kHz and 1 MHz, loop held, no mismatch; every corner | at least 60 dB | 94.31 dB | ff_1v32_85 | transistors | met |
-| psrr_dm_mismatch | Supply ripple over differential output at 100 kHz and 1 MHz, loop held, every mismatch sample; every corner, 8 mismatch samples a corner | at least 40 dB | 45.09 dB | ss_1v08_m40 sample 6 | transistors | met |
+| psrr_dm | Supply ripple over differential output at 100 kHz and 1 MHz, loop held, with no held correction (no source offset), no mismatch; every corner | at least 60 dB | 94.31 dB | ff_1v32_85 | transistors | met |
+| psrr_dm_mismatch | Supply ripple over differential output at 100 kHz and 1 MHz, loop held, with no held correction (no source offset), every mismatch sample; every corner, 8 mismatch samples a corner | at least 40 dB | 45.09 dB | ss_1v08_m40 sample 6 | transistors | met |
 | psrr_cm | Output common-mode ripple over supply ripple at 100 kHz and 1 MHz, loop held; every corner | at most 0 dB | -4.235 dB | ff_1v32_85 | transistors | met |
 | oob_iip3_transistor | Out-of-band IIP3 of the held transistor core, tones at 10 and 19.9 MHz from 500 ohm per side; every corner | at least 9 dBm | -4.38 dBm | ff_1v32_85 | transistors | unmet (stretch, gates nothing) |
 
@@ -123,9 +126,15 @@ Conditions of the rows:
 - The noise row's source is 2 pF per side alone, so the op-amp's noise gain is that of Cf and the source
   capacitance. With 500 Ohm per side, as in the channel, the op-amp's noise gain would be 11 at low frequency.
   The figure is a .noise estimate in the held state, because ngspice has no periodic noise analysis.
-- The ac, noise and stability testbenches make the held state by an operating point with the loop closed, then tie
+- The ac and noise testbenches make the held state by an operating point with the loop closed, then tie
   the hold nodes to the voltages found through 10 MOhm testbench resistors.
 - The hold current is the mean supply current over 4 us of hold in the channel transient.
+- The psrr testbench holds no correction. Its source has no offset, and the held nodes sit at vcm. With a held
+  correction, such as the 10 uA of the 10 mV source, the differential rejection is far lower and falls as the
+  correction grows. It is not given here.
+- The stability testbench measures the TIA's differential margin on the core in LOOP, with the channel's source of
+  500 Ohm and 2 pF per side. With the 2 pF source alone, the noise row's source and that of a current-output mixer,
+  the margin of the default mode is much smaller. It is not given here.
 
 ## Curves
 
