@@ -150,9 +150,10 @@ integrator keeps driving C_H, so the held correction winds up to the end of its 
 same sign and lies inside the range, the gm pair stays saturated while the held voltage travels back, so the output
 error, and with it the integrator's drive, stays at what the saturated current leaves over the new offset. The held
 voltage then moves slowly over its long travel, and the cancellation can outlast the 48 us loop (it failed at
-ff_1v32_85). A second start completes it. An offset of the opposite sign drives the integrator hard from the start
-and recovers within the loop. No requirement is missed, because power-up leaves the held nodes near their
-equilibrium and every offset within the range cancels. No testbench starts from a correction beyond the range.
+ff_1v32_85 in one run of the whole channel with the sequencer, outside the project's testbenches, whose netlist and
+commit were not recorded). A second start completes it. An offset of the opposite sign drives the integrator hard
+from the start and recovers within the loop. No requirement is missed, because power-up leaves the held nodes near
+their equilibrium and every offset within the range cancels. No testbench starts from a correction beyond the range.
 
 Verilog-A model
 ---------------

@@ -340,7 +340,7 @@ reviewers'. "Pending" means the covering test is listed in
        three corners, ``signoff run --only spec`` at commit 5229fc1.
    * - none
      - unrated
-     - Documents stated supply rejection and the TIA margin beyond their testbenches' conditions, were silent on
-       offsets beyond the range, and misworded the load.
-     - Conditions and the wind-up stated in the documents, circuit unchanged.
-     - no test
+     - Documents stated supply rejection and the TIA margin beyond their testbenches' conditions, ignored offsets
+       beyond the range, and misworded the load.
+     - Conditions and wind-up stated, circuit unchanged.
+     - no test, found by channel runs outside the testbenches

@@ -53,7 +53,8 @@ gives it from the run that made the datasheet.
 The correction range is +-15 uA of differential input current, 1.5 times the 10 uA that the 10 mV source offset of
 the testbenches drives through 500 Ohm per side. An offset beyond the range leaves the held correction at the end of
 its travel. The next cancellation of an offset of the same sign can then fail to settle within the 48 us loop (it
-failed at ff_1v32_85), and a second start completes it. No testbench starts from a correction beyond the range.
+failed at ff_1v32_85 in a run of the whole channel outside the testbenches), and a second start completes it. No
+testbench starts from a correction beyond the range.
 
 The sequencer acts on start at the third rising clock edge after it rises, 1.0 to 1.5 us later. It then spends
 4 us on integrator wake and reset, 48 us with the loop closed, 1 us while the integrator still drives the open

@@ -49,10 +49,11 @@ register). The integrator wakes and is reset for
 strobed once, and flag is registered. From the start edge to busy falling a run took 55.0 us without tm and
 59.5 us with it (the sequencer testbench, Verilog-A model with the RTL through d_cosim).
 
-The correction range is +-15 uA of differential input current, about 1.5 times the 10 uA that a 10 mV source
-offset drives through 500 Ohm per side. An offset beyond the range leaves the held correction at the end of its
-travel. The next cancellation of an offset of the same sign can then fail to settle within the 48 us loop (it failed
-at ff_1v32_85), and a second start completes it. No testbench starts from a correction beyond the range.
+The correction range is +-15 uA of differential input current, about 1.5 times the 10 uA that a 10 mV source offset
+drives through 500 Ohm per side. An offset beyond the range leaves the held correction at the end of its travel. The
+next cancellation of an offset of the same sign can then fail to settle within the 48 us loop (it failed at
+ff_1v32_85 in a run of the whole channel outside the testbenches), and a second start completes it. No testbench
+starts from a correction beyond the range.
 
 The window comparator's thresholds are +-15 mV times Zt/10 kOhm at the output, because its ladder copies the rppd
 unit of Rf. The tester's OFFSET forces OFFSET/10 kOhm of differential input current 1 us after the switch opens,
