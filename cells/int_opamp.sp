@@ -25,8 +25,8 @@ xmbup pb end vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u p
 * INPUT STAGE
 * tail 20 uA
 xmt tail pb vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=4.35p ad=4.35p ps=28.7u pd=28.7u
-* Input pair, weak inversion. The op-amp's offset (about 0.75 mV sigma, 77% of it from the loads) reaches the held
-* output only as (1 - 2*Rf*Gm) of it, because the summing plates of C_H return to vcm in hold.
+* Input pair, weak inversion. The op-amp's own offset, mostly from the loads, reaches the held output only as
+* (1 - 2*Rf*Gm) of it, because the summing plates of C_H return to vcm in hold.
 xm1 x1p inp tail tail sg13_lv_pmos w=40u l=2u ng=4 as=8.7p ad=8.7p ps=61.7u pd=61.7u
 xm2 x1n inn tail tail sg13_lv_pmos w=40u l=2u ng=4 as=8.7p ad=8.7p ps=61.7u pd=61.7u
 * Loads, set by the CMFB. W/L = 4 keeps Vdsat near 0.18 V at ff_1v32_85, where x1p sits only 0.24 V up.
@@ -74,9 +74,10 @@ xmoffc ncm enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1
 
 * TIES
 * The inputs are the summing nodes, the plates of C_H away from the held gates. Tied to vcm, they reference the
-* held correction to vcm, and the tie's noise reaches the gm gates through C_H: about 300 Ohm of transmission gate
-* at ss_1v08_m40 keeps it near 0.3 pA/rtHz at the input. The output ties keep the open sample switches within a few
-* tens of mV and hold the powered op-amp near vcm through the preset, against its 40 uA of output current.
+* held correction to vcm. The tie's thermal noise reaches the gm gates through C_H, so it is a wide transmission
+* gate, whose low on-resistance keeps that noise small at the input. The output ties keep the open sample switches
+* within a few tens of mV and hold the powered op-amp near vcm through the preset, against its 40 uA of output
+* current.
 xmtiipn inp tie vcm vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.16p ad=0.87p ps=12.9u pd=8.58u
 xmtiipp inp tieb vcm vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.16p ad=0.87p ps=12.9u pd=8.58u
 xmtiinn inn tie vcm vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.16p ad=0.87p ps=12.9u pd=8.58u
